@@ -1,0 +1,99 @@
+Texor: supply current powered down (Texor specification, section 3, row idd_pd)
+* Three transient runs, VINP at VREF, gain +2, each 50 us long (no .op figure):
+*  main  enabled at the operating point; PD rises at 0.5 us (1 ns edge).
+*        idd_ua: mean VDD supply current over 45.5 to 50.5 us, 45 us after the edge.
+*  z_hi  powered down at the operating point with Z held at VDD, released at
+*        2 ns (second design review, case 1: Z must not float to a rail and turn
+*        the output buffer on). idd_z_hi_ua: mean over 45 to 50 us; z_hi_v: Z at
+*        50 us, and z_hi_peak_ua: the largest supply current of the run.
+*  z_lo  the same with Z held at VSS: idd_z_lo_ua, z_lo_v, z_lo_peak_ua.
+* 50 us is many times every power-down time constant of the drafts (Z parks in
+* tens of ns); the printed Z at 50 us shows where Z went. A mean current into
+* VDD beyond 10 nA withholds the run's figure (a path from VREF, VINP or VOUT to
+* VDD); smaller ones are solver noise on sub-nA leakage and are printed as they are.
+.include design/texor.spice
+.param zon=0 zlev=0 pdlev=0
+
+* fixture (Texor specification, section 2)
+VDD   vdd  0 {vdd}
+VREF  vref 0 {vdd/2}
+VSRC  src  vref DC 0
+RS    src  vinp 50
+RL    vout vref 5k
+CL    vout vref 2p
+VPD   pd   0 PWL(0 {pdlev} 500n {pdlev} 501n {vdd})
+VG4   g4   0 DC 0
+xdut vdd 0 vinp vref vout pd g4 texor
+* Z hold for the z runs: a switch to zlev, closed at the operating point, open
+* from 2 ns; open throughout in the main run (off: 1 Tohm)
+VZC   zc   0 PWL(0 {zon} 1n {zon} 2n 0)
+VZF   zf   0 DC {zlev}
+SZ    xdut.z zf zc 0 swz
+.model swz sw(vt=0.5 vh=0 ron=1 roff=1e12)
+
+.control
+set num_threads=1
+save vdd i(vdd) xdut.z
+foreach run 1 2 3
+  if $run = 1
+    alterparam zon=0
+    alterparam zlev=0
+    alterparam pdlev=0
+    set rn = main
+  end
+  if $run = 2
+    alterparam zon=1
+    alterparam zlev=$s_vdd
+    alterparam pdlev=$s_vdd
+    set rn = z_hi
+  end
+  if $run = 3
+    alterparam zon=1
+    alterparam zlev=0
+    alterparam pdlev=$s_vdd
+    set rn = z_lo
+  end
+  reset
+  tran 1n 50.5u 0 20n
+  let m_idd = -9e99
+  let m_z = -9e99
+  let m_pk = -9e99
+  let m_vdd = -9e99
+  meas tran m_idd avg i(vdd) from=45.5u to=50.5u
+  meas tran m_z find v(xdut.z) at=50.5u
+  meas tran m_pk min i(vdd) from=2n to=50.5u
+  meas tran m_vdd find v(vdd) at=50.5u
+  set s_vdd = $&m_vdd
+  set okay = 0
+  if m_idd = -9e99 or m_z = -9e99 or m_pk = -9e99
+    echo "pdown $rn: a measure failed; no figure for this run"
+  else
+    let ua = -1e6*m_idd
+    let pk = -1e6*m_pk
+    * a mean current into VDD beyond 10 nA is no leakage: a path from VREF,
+    * VINP or VOUT to VDD, or a bench fault; the figure is withheld
+    set okay = 1
+    if ua lt -0.01
+      echo "pdown $rn: $&ua uA flows into VDD; no figure for this run"
+      set okay = 0
+    end
+  end
+  if $okay = 1
+    if $run = 1
+      echo "idd_ua = $&ua"
+      echo "pdown main: Z at 50.5 us $&m_z V"
+    end
+    if $run = 2
+      echo "idd_z_hi_ua = $&ua"
+      echo "z_hi_v = $&m_z"
+      echo "z_hi_peak_ua = $&pk"
+    end
+    if $run = 3
+      echo "idd_z_lo_ua = $&ua"
+      echo "z_lo_v = $&m_z"
+      echo "z_lo_peak_ua = $&pk"
+    end
+  end
+end
+.endc
+.end

@@ -1,0 +1,163 @@
+Texor: wake-up from power-down (Texor specification, section 3, row wakeup)
+* Three runs, each with VINP at VREF and gain +2:
+*  main  powered down at the operating point and for 1 us; PD falls at t0 = 1 us
+*  z_hi  powered down with Z held at VDD at the operating point, released at
+*        2 ns; PD falls at t0 = 200 ns (second design review, case 1)
+*  z_lo  the same with Z held at VSS
+* wake: time from t0 (start of PD's 1 ns fall) until VOUT enters and stays within
+* 4 mV of its final value, final = VOUT at t0 + 2 us. Waveforms resampled to
+* 0.1 ns (max solver step 0.5 ns); a figure is the last sample outside its band.
+* Extra figures of the main run (Texor design review, finding R9), same final:
+*  nb_ns, pb_ns  NB, PB within 1 % of their final distance from their power-down rail
+*  x_ns          X within 2 mV (4 mV at VOUT referred to the input at gain +2)
+*  z_ns, vout_ns Z and VOUT within 4 mV
+* Alive (Texor specification, section 3; design review, finding R7): supply
+* current, mean over t0 + 1.8 to 2 us, within +-25 % of the design value for this
+* corner (benches/design_idd.inc), and a 10 mV step at VSRC at t0 + 2.05 us giving
+* 20 mV +-5 % at VOUT at t0 + 2.45 us. No figure of a run that is not alive.
+.include design/texor.spice
+.include benches/design_idd.inc
+.param t0=1u zon=0 zlev=0
+
+* fixture (Texor specification, section 2)
+VDD   vdd  0 {vdd}
+VREF  vref 0 {vdd/2}
+VSRC  src  vref PWL(0 0 {t0+2.05u} 0 {t0+2.051u} 10m)
+RS    src  vinp 50
+RL    vout vref 5k
+CL    vout vref 2p
+VPD   pd   0 PWL(0 {vdd} {t0} {vdd} {t0+1n} 0)
+VG4   g4   0 DC 0
+xdut vdd 0 vinp vref vout pd g4 texor
+* Z hold for the z_hi and z_lo runs: a switch to zlev, closed at the operating
+* point, open from 2 ns; open throughout in the main run (off: 1 Tohm)
+VZC   zc   0 PWL(0 {zon} 1n {zon} 2n 0)
+VZF   zf   0 DC {zlev}
+SZ    xdut.z zf zc 0 swz
+.model swz sw(vt=0.5 vh=0 ron=1 roff=1e12)
+
+.control
+set num_threads=1
+save vout vref src vdd i(vdd) idd_design xdut.nb xdut.pb xdut.x xdut.z
+foreach run 1 2 3
+  if $run = 1
+    alterparam t0=1u
+    alterparam zon=0
+    alterparam zlev=0
+    let t0v = 1e-6
+    set rn = main
+  end
+  if $run = 2
+    alterparam t0=200n
+    alterparam zon=1
+    alterparam zlev=$s_vdd
+    let t0v = 2e-7
+    set rn = z_hi
+  end
+  if $run = 3
+    alterparam t0=200n
+    alterparam zon=1
+    alterparam zlev=0
+    let t0v = 2e-7
+    set rn = z_lo
+  end
+  reset
+  let td = t0v + 2.5e-6
+  set s_t0 = $&t0v
+  tran 0.1n $&td 0 0.5n
+  let t0v = $s_t0
+  let ta = t0v + 1.8e-6
+  let tb = t0v + 2e-6
+  let tc = t0v + 2.45e-6
+  * alive: supply current and the 10 mV step
+  let m_idd = -9e99
+  let m_iddd = -9e99
+  let m_v0 = -9e99
+  let m_v1 = -9e99
+  let m_vdd = -9e99
+  meas tran m_idd avg i(vdd) from=$&ta to=$&tb
+  meas tran m_iddd find v(idd_design) at=$&tb
+  meas tran m_v0 find v(vout) at=$&tb
+  meas tran m_v1 find v(vout) at=$&tc
+  meas tran m_vdd find v(vdd) at=$&tb
+  if $run = 1
+    set s_vdd = $&m_vdd
+  end
+  set alive = 0
+  if m_idd = -9e99 or m_iddd = -9e99 or m_v0 = -9e99 or m_v1 = -9e99
+    echo "wake $rn: a measure of the alive guard failed; no figure"
+  else
+    let idd = -m_idd
+    let didd = idd/m_iddd - 1
+    let dv = m_v1 - m_v0
+    echo "wake $rn: supply current $&idd A against $&m_iddd A design ($&didd), step gives $&dv V"
+    if m_iddd le 0
+      echo "wake $rn: no design supply current for this (vdd, temperature); not proved alive; no figure"
+    else
+      if abs(didd) gt 0.25 or dv lt 0.019 or dv gt 0.021
+        echo "wake $rn: not alive (supply current outside +-25 % of design or step not 20 mV +-5 %); no figure"
+      else
+        set alive = 1
+      end
+    end
+  end
+  if $alive = 1
+    linearize vout xdut.nb xdut.pb xdut.x xdut.z vdd
+    let t0v = $s_t0
+    let tfv = t0v + 2e-6
+    let win = (time gt t0v) * (time le tfv)
+    let nfin = length(time) - 1
+    let ifin = floor(tfv/0.1e-9 + 0.5)
+    let z0 = v(xdut.z)[0]
+    let zt0 = v(xdut.z)[floor(t0v/0.1e-9 + 0.5)]
+    echo "wake $rn: Z at the start $&z0 V, at t0 $&zt0 V"
+    * VOUT
+    let fv = v(vout)[ifin]
+    let tl = vecmax((abs(v(vout) - fv) gt 4e-3) * win * time)
+    let wk = 1e9*(tl - t0v)
+    if tl le t0v
+      let wk = 0
+    end
+    if $run = 1
+      echo "wake_ns = $&wk"
+      echo "vout_ns = $&wk"
+      * NB, PB: 1 % of the final distance from the rail they sit at in power-down
+      let fnb = v(xdut.nb)[ifin]
+      let tl = vecmax((abs(v(xdut.nb) - fnb) gt 0.01*fnb) * win * time)
+      let nb_ns = 1e9*(tl - t0v)
+      if tl le t0v
+        let nb_ns = 0
+      end
+      echo "nb_ns = $&nb_ns"
+      let fpb = v(vdd)[ifin] - v(xdut.pb)[ifin]
+      let tl = vecmax((abs(v(vdd) - v(xdut.pb) - fpb) gt 0.01*fpb) * win * time)
+      let pb_ns = 1e9*(tl - t0v)
+      if tl le t0v
+        let pb_ns = 0
+      end
+      echo "pb_ns = $&pb_ns"
+      let fx = v(xdut.x)[ifin]
+      let tl = vecmax((abs(v(xdut.x) - fx) gt 2e-3) * win * time)
+      let x_ns = 1e9*(tl - t0v)
+      if tl le t0v
+        let x_ns = 0
+      end
+      echo "x_ns = $&x_ns"
+      let fz = v(xdut.z)[ifin]
+      let tl = vecmax((abs(v(xdut.z) - fz) gt 4e-3) * win * time)
+      let z_ns = 1e9*(tl - t0v)
+      if tl le t0v
+        let z_ns = 0
+      end
+      echo "z_ns = $&z_ns"
+    end
+    if $run = 2
+      echo "wake_z_hi_ns = $&wk"
+    end
+    if $run = 3
+      echo "wake_z_lo_ns = $&wk"
+    end
+  end
+end
+.endc
+.end

@@ -1,0 +1,66 @@
+# Texor design notes
+
+Each design failure met on the way, with its cause and fix. Figures name the run
+that showed them; "dev bench" means a short deck of the moment run through
+`signoff sim` on the SPICE draft of the cells, at the corner named, on 2026-12-24.
+
+## Signal path (ccii_yx, ccii_z, outbuf, fbnet)
+
+1. **Kit well diode model breaks the simulation.** The p-well to deep n-well
+   junction `sky130_fd_pr__model__parasitic__diode_pw2dn`, reverse-biased at
+   1.65 V through 1 kohm, settled 0.9 mV off (about 0.9 uA of false reverse
+   current for 60 um^2) and stopped a transient with "timestep too small" (ngspice
+   45, tt; `diode_pd2nw_05v5` did the same). In the amplifier it moved VOUT by
+   35 mV and stopped the step bench at 12 ns. `diode_ps2dn` (deep n-well to
+   substrate) behaves. Fix for now: the cells keep the ps2dn diodes and leave the
+   p-well junctions out; their capacitance comes back with the extracted layout.
+   Open in signoff/pending (`well-diodes`).
+2. **First cut rang: 18 % overshoot, 8 dB of peaking at 311 MHz** (dev step and
+   ac benches, tt). Cause: Z carried only its devices' own capacitance, so the
+   CFOA loop crossed over where the output follower, the sensors and the X-node
+   inductance all add phase. Fix: a MOS capacitor on Z (W = 20, L = 16 um),
+   which sets the loop at 105 to 150 MHz over the five corners with at most 3 %
+   overshoot.
+3. **Shunt loop gain 38.7 dB and 3.5 to 6.6 mV of systematic offset at X** (dev
+   ac and op benches, tt, with a plain p mirror on the like pair). Cause: the
+   mirror's two sides sat 0.6 V apart in drain voltage (diode at VDD - Vsg, the
+   output G near mid-rail), so channel-length modulation unbalanced the pair.
+   Fix: a low-voltage cascode on the mirror (gates at PC; ccii_yx gains a PC
+   port, which the plan did not have) and the like pair at L = 2 um. Loop gain
+   55 dB, X within 1.2 mV of Y at tt.
+4. **+4 read as +3.83** (gain4/gain2 = 1.917, dev ac bench, tt). Cause: Rg2 drawn
+   at its nominal 1 kohm plus the switch's 47 ohm. Fix: Rg2 shortened to
+   L = 2.93 um so that Rg2 + Ron = Rg1 / 2; gain4/gain2 = 2.007 at tt.
+5. **Z copies 2.3 % high on the p side** (dev op bench, tt): the sensor's shunt
+   device sat at Vsd = 0.29 V and its copy at 0.32 V, both near triode. Cause:
+   the Z-side cascode ran at a lower current density than the sensor's
+   common-gate device, so the copy's drain sat 30 mV off. Fix: equal densities
+   (XMZPC W = 82, XMZNC W = 27 um), drains now within 15 mV.
+6. **4.3 uA of error current at X, 5 mV of offset at the output** (dev op bench,
+   tt). Cause: the two sensors' bias currents came from an n and a p mirror of the
+   bias lines at drain voltages far from their references (33.2 uA against
+   29.6 uA); their difference flows into Z and is nulled by an X current. Fix: the
+   n sensor's bias is a copy of the p sensor's (an n device matched to XMSN at a
+   like drain voltage into a low-voltage cascoded p mirror). Output offset 2 mV,
+   1 mV input-referred.
+
+## Bias
+
+7. **Reference sink at L = 100 um would not simulate**: the kit's continuous
+   models stop at L = 20 um ("could not find a valid modelname"). Fix: two
+   W = 0.42, L = 20 um devices in series.
+8. **Bias lines settled in 70 to 74 ns at ss_3v0_85** with the core driving the
+   0.25 pF line loads inside its own loop (loop gain 2/3 at the operating point,
+   a slow mode of about 15 ns). Fix: the core runs at 1/4 scale on small internal
+   nodes; each line is a x4 mirror branch into a unit diode, one pole each.
+   Lines settle in 53 ns or less at every corner (bias block bench).
+9. **The first injector relaxation-oscillated for about 200 ns**: it sensed a p
+   copy on PB, which the injected current itself pulled, and the long reference
+   device's channel charge kicked the comparator node when PD fell. Fix: sense
+   an n copy on NB against an always-on p reference; ENB = NAND(Y, PDB).
+10. **A W = 12 : W = 3 p mirror gave x3.25, not x4** (narrow p devices carry more
+    current per micron in the kit). Fix: copies are made of the core's own
+    fingers with m = 4.
+11. **NC overshot to 2.7 V at start-up** and then discharged slowly through its
+    resistor, when the cascode branches were fed from the core. Fix: feed them
+    from the NB and PB lines, which filter the core's overshoot.
