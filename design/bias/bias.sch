@@ -6,7 +6,7 @@ S {}
 E {}
 T {bias: Texor constant-gm reference: beta-multiplier core, mirrored line drivers NB PB, cascode gates NC PC, start-up injector, power-down} 0 -300 0 0 0.7 0.7 {}
 T {NB/PB give 15 uA in the amplifier's n unit (W=4 L=1) and p unit (W=12 L=1); NC/PC put the W=4/W=12 L=1 cascodes'} 0 -250 0 0 0.35 0.35 {}
-T {sources ~0.3 V from the rail. The core runs at 1/4 scale on small internal nodes (NI, PI): the 0.2-0.25 pF line loads} 0 -225 0 0 0.35 0.35 {}
+T {sources ~0.3 V from the rail. The core runs at 1/2 scale (2 x 7.5 uA, L = 3 um for matching) on small internal nodes (NI, PI): the 0.2-0.25 pF line loads} 0 -225 0 0 0.35 0.35 {}
 T {sit outside its loop, on diode branches with one pole each. PD = 1: NB, NC, NI -> VSS; PB, PC, PI -> VDD; all off.} 0 -200 0 0 0.35 0.35 {}
 C {iopin.sym} -320 -320 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -320 -280 0 0 {name=p2 lab=VSS}
@@ -36,8 +36,8 @@ C {lab_pin.sym} 540 260 0 1 {name=l7 sig_type=std_logic lab=VSS}
 N 540 200 650 200 {lab=VSS}
 C {lab_pin.sym} 650 200 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {half the p width: threshold near mid-rail} 460 285 0 0 0.25 0.25 {layer=4}
-T {--- beta-multiplier core, 2 x 3.75 uA: devices are 1/4 units (same current density, same Vgs as the units)} 0 528 0 0 0.4 0.4 {layer=4}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 648 0 0 {name=m1 W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+T {--- beta-multiplier core, 2 x 7.5 uA (1/2 of a line): L = 3 um, large Vov: speed goes as Vov/L^2, mismatch as 1/(L sqrt(I))} 0 528 0 0 0.4 0.4 {layer=4}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 648 0 0 {name=m1 W=2.5 L=3 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {lab_pin.sym} 80 648 0 0 {name=l9 sig_type=std_logic lab=NI}
 N 120 618 120 588 {lab=NI}
 C {lab_pin.sym} 120 588 0 1 {name=l10 sig_type=std_logic lab=NI}
@@ -45,8 +45,10 @@ N 120 678 120 708 {lab=VSS}
 C {lab_pin.sym} 120 708 0 1 {name=l11 sig_type=std_logic lab=VSS}
 N 120 648 230 648 {lab=VSS}
 C {lab_pin.sym} 230 648 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {1/4 n unit, diode} 40 733 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 648 0 0 {name=m2 W=1 L=1 nf=1 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+T {n diode: Vov ~0.6 V at tt, so I*R is large
+against Vth mismatch; small W*L keeps NI
+fast} 40 733 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 648 0 0 {name=m2 W=10 L=3 nf=4 mult=1 ad=1.45 as=2.175 pd=11.16 ps=16.74 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {lab_pin.sym} 500 648 0 0 {name=l13 sig_type=std_logic lab=NI}
 N 540 618 540 588 {lab=PI}
 C {lab_pin.sym} 540 588 0 1 {name=l14 sig_type=std_logic lab=PI}
@@ -54,16 +56,17 @@ N 540 678 540 708 {lab=S2}
 C {lab_pin.sym} 540 708 0 1 {name=l15 sig_type=std_logic lab=S2}
 N 540 648 650 648 {lab=VSS}
 C {lab_pin.sym} 650 648 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {K = 4: gm(M1) = 1/R1 (strong inversion)} 460 733 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/res_high_po.sym} 940 648 0 0 {name=r1 W=1.41 L=136.5 mult=1 model=res_high_po spiceprefix=X}
+T {K = 4 fingers of M1; body at VSS (a body
+tied to its source gave a second stable
+state near 1/3 of design)} 460 733 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/res_high_po.sym} 940 648 0 0 {name=r1 W=1.41 L=95 mult=1 model=res_high_po spiceprefix=X}
 N 940 678 940 708 {lab=S2}
 C {lab_pin.sym} 940 708 0 1 {name=l17 sig_type=std_logic lab=S2}
 N 940 618 940 588 {lab=VSS}
 C {lab_pin.sym} 940 588 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 648 0 0 {name=l19 sig_type=std_logic lab=VSS}
-T {~31 kohm sets I = 3.75 uA at tt; widest
-standard width for matching} 880 733 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1360 648 0 0 {name=p1 W=3 L=1 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+T {sets I = 7.5 uA at tt} 880 733 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1360 648 0 0 {name=p1 W=4 L=3 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {lab_pin.sym} 1340 648 0 0 {name=l20 sig_type=std_logic lab=PI}
 N 1380 618 1380 588 {lab=VDD}
 C {lab_pin.sym} 1380 588 0 1 {name=l21 sig_type=std_logic lab=VDD}
@@ -71,8 +74,8 @@ N 1380 678 1380 708 {lab=PI}
 C {lab_pin.sym} 1380 708 0 1 {name=l22 sig_type=std_logic lab=PI}
 N 1380 648 1490 648 {lab=VDD}
 C {lab_pin.sym} 1490 648 0 1 {name=l23 sig_type=std_logic lab=VDD}
-T {1/4 p unit, diode} 1300 733 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 1028 0 0 {name=p2 W=3 L=1 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+T {p diode, L = 3 um} 1300 733 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 1028 0 0 {name=p2 W=4 L=3 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {lab_pin.sym} 80 1028 0 0 {name=l24 sig_type=std_logic lab=PI}
 N 120 998 120 968 {lab=VDD}
 C {lab_pin.sym} 120 968 0 1 {name=l25 sig_type=std_logic lab=VDD}
@@ -81,8 +84,8 @@ C {lab_pin.sym} 120 1088 0 1 {name=l26 sig_type=std_logic lab=NI}
 N 120 1028 230 1028 {lab=VDD}
 C {lab_pin.sym} 230 1028 0 1 {name=l27 sig_type=std_logic lab=VDD}
 T {1:1 mirror into M1} 40 1113 0 0 0.25 0.25 {layer=4}
-T {--- line drivers: x4 copies of the core current into a unit diode on each line (15 uA each)} 0 1356 0 0 0.4 0.4 {layer=4}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 1476 0 0 {name=pnb W=3 L=1 nf=1 mult=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+T {--- line drivers: x2 copies of the core current into a unit diode on each line (15 uA each)} 0 1356 0 0 0.4 0.4 {layer=4}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 1476 0 0 {name=pnb W=8 L=3 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {lab_pin.sym} 80 1476 0 0 {name=l28 sig_type=std_logic lab=PI}
 N 120 1446 120 1416 {lab=VDD}
 C {lab_pin.sym} 120 1416 0 1 {name=l29 sig_type=std_logic lab=VDD}
@@ -90,9 +93,7 @@ N 120 1506 120 1536 {lab=NB}
 C {lab_pin.sym} 120 1536 0 1 {name=l30 sig_type=std_logic lab=NB}
 N 120 1476 230 1476 {lab=VDD}
 C {lab_pin.sym} 230 1476 0 1 {name=l31 sig_type=std_logic lab=VDD}
-T {4 x P1 in P1's own fingers (p narrow-width
-effect: W=12 vs 3 would give x3.25): 15 uA
-into NB} 40 1561 0 0 0.25 0.25 {layer=4}
+T {2 x P1 as fingers: 15 uA into NB} 40 1561 0 0 0.25 0.25 {layer=4}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 1476 0 0 {name=dnb W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {lab_pin.sym} 500 1476 0 0 {name=l32 sig_type=std_logic lab=NB}
 N 540 1446 540 1416 {lab=NB}
@@ -103,7 +104,7 @@ N 540 1476 650 1476 {lab=VSS}
 C {lab_pin.sym} 650 1476 0 1 {name=l35 sig_type=std_logic lab=VSS}
 T {= the n unit, diode: NB gives 15 uA in a
 unit; gm/C sets NB's pole} 460 1561 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 940 1476 0 0 {name=npb W=1 L=1 nf=1 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 940 1476 0 0 {name=npb W=5 L=3 nf=2 mult=1 ad=0.725 as=1.45 pd=5.58 ps=11.16 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {lab_pin.sym} 920 1476 0 0 {name=l36 sig_type=std_logic lab=NI}
 N 960 1446 960 1416 {lab=PB}
 C {lab_pin.sym} 960 1416 0 1 {name=l37 sig_type=std_logic lab=PB}
@@ -111,7 +112,7 @@ N 960 1506 960 1536 {lab=VSS}
 C {lab_pin.sym} 960 1536 0 1 {name=l38 sig_type=std_logic lab=VSS}
 N 960 1476 1070 1476 {lab=VSS}
 C {lab_pin.sym} 1070 1476 0 1 {name=l39 sig_type=std_logic lab=VSS}
-T {4 x M1 in M1's own fingers: 15 uA out of PB} 880 1561 0 0 0.25 0.25 {layer=4}
+T {2 x M1 as fingers: 15 uA out of PB} 880 1561 0 0 0.25 0.25 {layer=4}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1360 1476 0 0 {name=dpb W=12 L=1 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {lab_pin.sym} 1340 1476 0 0 {name=l40 sig_type=std_logic lab=PB}
 N 1380 1446 1380 1416 {lab=VDD}
@@ -184,7 +185,7 @@ C {lab_pin.sym} 920 2372 0 0 {name=l65 sig_type=std_logic lab=VSS}
 T {~50 kohm: 0.31 V at tt (0.18-0.47 V over
 corners)} 880 2457 0 0 0.25 0.25 {layer=4}
 T {--- start-up injector (R8): level-enabled by PD = 0, off once the core runs above ~1/4 of its design current
-Y: a 1/4 copy of the NB line's current (the core current x 4 / 4) against a ~0.8 uA p reference.
+Y: a 1/4 copy of the NB line's current (the core current x 2 / 4) against a ~0.8 uA p reference.
 Core off: Y high; core above ~1/4: Y low. ENB = NAND(Y, PDB) drives a p injector into NI, EN = not ENB an n injector on PI.} 0 2644 0 0 0.4 0.4 {layer=4}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 2820 0 0 {name=ns W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {lab_pin.sym} 80 2820 0 0 {name=l66 sig_type=std_logic lab=NB}
@@ -276,8 +277,7 @@ N 540 3610 540 3640 {lab=NI}
 C {lab_pin.sym} 540 3640 0 1 {name=l104 sig_type=std_logic lab=NI}
 N 540 3580 650 3580 {lab=VDD}
 C {lab_pin.sym} 650 3580 0 1 {name=l105 sig_type=std_logic lab=VDD}
-T {injector into NI, ~18 uA: the x4 line copies
-boost NB, PB meanwhile; on for 3-7 ns} 460 3665 0 0 0.25 0.25 {layer=4}
+T {injector into NI} 460 3665 0 0 0.25 0.25 {layer=4}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 940 3580 0 0 {name=ijn W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {lab_pin.sym} 920 3580 0 0 {name=l106 sig_type=std_logic lab=EN}
 N 960 3550 960 3520 {lab=PI}
@@ -286,7 +286,7 @@ N 960 3610 960 3640 {lab=VSS}
 C {lab_pin.sym} 960 3640 0 1 {name=l108 sig_type=std_logic lab=VSS}
 N 960 3580 1070 3580 {lab=VSS}
 C {lab_pin.sym} 1070 3580 0 1 {name=l109 sig_type=std_logic lab=VSS}
-T {injector out of PI, ~40 uA} 880 3665 0 0 0.25 0.25 {layer=4}
+T {injector out of PI} 880 3665 0 0 0.25 0.25 {layer=4}
 T {--- power-down clamps (gates at PD or PDB; off and leaking pA when enabled)} 0 3964 0 0 0.4 0.4 {layer=4}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 4084 0 0 {name=cni W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {lab_pin.sym} 80 4084 0 0 {name=l110 sig_type=std_logic lab=PD}
@@ -296,7 +296,7 @@ N 120 4114 120 4144 {lab=VSS}
 C {lab_pin.sym} 120 4144 0 1 {name=l112 sig_type=std_logic lab=VSS}
 N 120 4084 230 4084 {lab=VSS}
 C {lab_pin.sym} 230 4084 0 1 {name=l113 sig_type=std_logic lab=VSS}
-T {NI -> VSS: core and x4 copies off} 40 4169 0 0 0.25 0.25 {layer=4}
+T {NI -> VSS: core and x2 copies off} 40 4169 0 0 0.25 0.25 {layer=4}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 4084 0 0 {name=cpi W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {lab_pin.sym} 500 4084 0 0 {name=l114 sig_type=std_logic lab=PDB}
 N 540 4054 540 4024 {lab=VDD}
