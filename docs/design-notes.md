@@ -64,3 +64,17 @@ that showed them; "dev bench" means a short deck of the moment run through
 11. **NC overshot to 2.7 V at start-up** and then discharged slowly through its
     resistor, when the cascode branches were fed from the core. Fix: feed them
     from the NB and PB lines, which filter the core's overshoot.
+12. **The bias lines' current spread 27 % (sigma) over 30 mismatch samples at
+    tt**, so the whole amplifier's supply current ran 0.43 to 1.48 mA and the alive
+    guard withheld the figure in 66 of 150 offset runs (`signoff run`). Cause: the
+    core was four 1 um^2 devices, and copies drawn with m = 4 share one mismatch
+    draw in ngspice. A first fix (L = 4 um, W/L halved, copies as nf fingers)
+    cut the spread to 7 % but left NB settling 189 ns after PD fell. Fix: the core
+    at 2 x 7.5 uA with L = 3 um devices and copies as fingers: core spread 6.4 %,
+    supply-current spread 6.4 % (825 to 1111 uA at tt), wake-up 53 to 122 ns.
+    The lines now settle in 53 to 115 ns, over the 60 ns budget (design review
+    R9), while the wake-up row holds.
+13. **A body-tied M2 gave the beta multiplier a second stable state** near a
+    third of its design current (9 of 30 mismatch samples stuck after the
+    injector had turned off at a quarter). Cause: the two branch curves run
+    nearly tangent in moderate inversion. Fix: M2's body stays at VSS.
