@@ -3,7 +3,7 @@
 # signoff sim's verdict is in its output; the table fails on a missing figure.
 CONFIG  ?= signoff/texor.toml
 CORNER  ?= tt_3v3_27,ss_3v0_m40,ss_3v0_85,ff_3v6_m40,ff_3v6_85
-BENCHES := ac step thd wake ramp pdown power offset swing zx gainsw bias
+BENCHES := ac step thd wake ramp pdown power offset swing zx gainsw zmirror bias
 SIM      = signoff sim $(CONFIG) -j $(shell nproc)
 
 .PHONY: typ corners netlist test

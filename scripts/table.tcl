@@ -54,6 +54,9 @@ set rows {
     zx     ob_bw_mhz      "outbuf -3 dB (MHz)"
     gainsw gsw_glitch_mv  "GAIN4 edge: output glitch (mV)"
     gainsw gsw_settle_ns  "GAIN4 edge: settling to 4 mV (ns)"
+    zmirror alpha_p       "Z mirror current gain, p side"
+    zmirror alpha_n       "Z mirror current gain, n side"
+    zmirror iz_q_ua       "Z current at the quiescent point (uA)"
 }
 
 proc figures {log} {
