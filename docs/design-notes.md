@@ -78,3 +78,9 @@ that showed them; "dev bench" means a short deck of the moment run through
     third of its design current (9 of 30 mismatch samples stuck after the
     injector had turned off at a quarter). Cause: the two branch curves run
     nearly tangent in moderate inversion. Fix: M2's body stays at VSS.
+14. **Wider sensor devices to lift alpha at ss_3v0_m40 made the loop peak.**
+    With the FVF shunt devices and their copies at 1.7x width (XMFP/XMZP
+    W = 100, XMFN/XMZN W = 34 um), alpha at ss_3v0_m40 rose from 0.79 to 0.84
+    (zmirror bench), but the ac bench showed 4.8 dB of peaking at tt and 8.4 dB
+    at ff_3v6_85 (dev configuration, all corners). Cause: the larger gate
+    capacitance on GP/GN slows the sensors' own loops. Kept the original widths.
