@@ -150,8 +150,10 @@ proc fig_of {bench corner} {
     return $cache($bench,$corner)
 }
 
-foreach {bench name label} $rows {
-    set row [list $label [expr {[dict exists $lim $bench.$name] ? [dict get $lim $bench.$name] : ""}]]
+# one table row: a figure of a bench at every corner (MISSING where absent)
+proc row_of {label limit bench name} {
+    global corners rundir missing
+    set row [list $label $limit]
     foreach c $corners {
         set figs [fig_of $bench $c]
         if {$figs ne "" && [dict exists $figs $name]} {
@@ -161,7 +163,11 @@ foreach {bench name label} $rows {
             lappend missing "$bench.$name at $c (see $rundir/spec/$bench/$c/run.log)"
         }
     }
-    lappend table $row
+    return $row
+}
+
+foreach {bench name label} $rows {
+    lappend table [row_of $label [expr {[dict exists $lim $bench.$name] ? [dict get $lim $bench.$name] : ""}] $bench $name]
 }
 
 # the bias block bench (written apart): every figure it echoes
@@ -177,17 +183,7 @@ foreach c $corners {
     }
 }
 foreach n $bfigs {
-    set row [list "bias: $n" ""]
-    foreach c $corners {
-        set figs [fig_of bias $c]
-        if {$figs ne "" && [dict exists $figs $n]} {
-            lappend row [fmt [dict get $figs $n]]
-        } else {
-            lappend row MISSING
-            lappend missing "bias.$n at $c (see $rundir/spec/bias/$c/run.log)"
-        }
-    }
-    lappend table $row
+    lappend table [row_of "bias: $n" "" bias $n]
 }
 
 # offset over mismatch: rms of the samples' offsets (sqrt of mean vos_sq_mv2)
