@@ -17,7 +17,7 @@ schematic netlists, all five corners unless one is named; "tt" is tt_3v3_27.
 | R9 gates parked at the rails slew on cold currents | class-AB gates parked at their own sources in power-down (X, OUT), Z parked at OUT; wakeup row; wake bench's settle times | wake-up 53 to 122 ns (121.6 ns at ss_3v0_m40, target 120 ns); bias lines NB/PB within 1 % in 53 to 82 ns, NC/PC in 81 to 115 ns (bias bench; budget 60 ns) | row met; the 60 ns line budget is not (the lines' mismatch fix cost speed: design notes 12, 13) |
 | R10 READY after a short PD pulse and after power-up | ready bench, RTL bench | none | not built yet (sequencer) |
 | R11 Z-mirror current-gain budget | offset_rms row at every corner, 30 samples; `zmirror` block bench (ccii_z with the bias cell, the X devices replaced by 70 uA bench sources), rows zmirror_alpha_p_spread / _n_spread | rms offset 5.45 to 7.11 mV (mean square 29.7 to 50.5 mV^2 against 64); alpha 0.93 to 0.97 (p) and 0.92 to 0.96 (n), but 0.79 (p) and 0.85 (n) at ss_3v0_m40 where the sensors' shunt devices near triode; spread at tt over 30 samples: sigma 0.0146 (p), 0.0143 (n) | met (spread under 2 %); the unequal alpha at ss_3v0_m40 is where THD is worst (-47.1 dBc) |
-| Second review, case 1: Z floats in power-down | outbuf parks Z at OUT through an n switch while PD = 1; pdown and wake runs that start powered down with Z at each rail (rows pdown_z_high/low, wakeup_z_high/low) | Z back at VREF after 50 us from either rail; powered-down current 0.0004 to 0.0034 uA from Z at VDD, -0.0001 to 0.0026 uA from Z at VSS; wake-up from Z at a rail within 2 ns of the plain wake-up | fixed (the case held for the plan: nothing held Z) |
+| Second review, case 1: Z floats in power-down | outbuf parks Z at OUT through an n switch while PD = 1; pdown and wake runs that start powered down with Z at each rail (rows pdown_z_high/low, wakeup_z_high/low) | Z back at VREF after 50 us from either rail; powered-down current 0.0004 to 0.0034 uA from Z at VDD, -0.0001 to 0.0026 uA from Z at VSS; wake-up from Z at a rail within 2 ns of the plain wake-up | fixed (the case held for the plan: nothing held Z; entered in the second review's own record) |
 
 ## R4: three recorded attempts (zx bench, all corners, dev configuration, 2026-12-24)
 
