@@ -82,5 +82,6 @@ signoff/pending with its figure and reason.
   fault; `signoff/texor.limits.toml` the locked rows (a copy, never edited);
   `signoff/pending` what is not met or not built.
 - `tests/faults/` planted bugs applied by signoff to a copy (`no_injector`).
-- `docs/review.md` one line per design-review finding; `docs/design-notes.md`
+- `docs/review.md` one line per design-review finding; `doc/design_review.rst` the
+  cases of the second review of the plan that held; `docs/design-notes.md`
   each design failure met, with cause and fix.
