@@ -53,7 +53,8 @@ that showed them; "dev bench" means a short deck of the moment run through
    0.25 pF line loads inside its own loop (loop gain 2/3 at the operating point,
    a slow mode of about 15 ns). Fix: the core runs at 1/4 scale on small internal
    nodes; each line is a x4 mirror branch into a unit diode, one pole each.
-   Lines settle in 53 ns or less at every corner (bias block bench).
+   Lines settle in 53 ns or less at every corner (bias block bench). This
+   core was later replaced for its mismatch (note 12).
 9. **The first injector relaxation-oscillated for about 200 ns**: it sensed a p
    copy on PB, which the injected current itself pulled, and the long reference
    device's channel charge kicked the comparator node when PD fell. Fix: sense
