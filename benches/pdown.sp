@@ -7,12 +7,17 @@ Texor: supply current powered down (Texor specification, section 3, row idd_pd)
 *        the output buffer on). idd_z_hi_ua: mean over 45 to 50 us; z_hi_v: Z at
 *        50 us, and z_hi_peak_ua: the largest supply current of the run.
 *  z_lo  the same with Z held at VSS: idd_z_lo_ua, z_lo_v, z_lo_peak_ua.
+*  n_hi  powered down at the operating point with DRP, DRN, D1 (ccii_yx's mirror
+*        gate), T (the like pair's sources and well) and PD1 (ccii_z's n-sensor
+*        bias gate), the nodes that nothing holds in power-down, held at VDD and
+*        released at 2 ns (design review, finding R16): idd_n_hi_ua, n_hi_peak_ua.
+*  n_lo  the same with those five nodes held at VSS: idd_n_lo_ua, n_lo_peak_ua.
 * 50 us is many times every power-down time constant of the drafts (Z parks in
 * tens of ns); the printed Z at 50 us shows where Z went. A mean current into
 * VDD beyond 10 nA withholds the run's figure (a path from VREF, VINP or VOUT to
 * VDD); smaller ones are solver noise on sub-nA leakage and are printed as they are.
 .include design/texor.spice
-.param zon=0 zlev=0 pdlev=0
+.param zon=0 zlev=0 pdlev=0 non=0 nlev=0
 
 * fixture (Texor specification, section 2)
 VDD   vdd  0 {vdd}
@@ -30,11 +35,19 @@ VZC   zc   0 PWL(0 {zon} 1n {zon} 2n 0)
 VZF   zf   0 DC {zlev}
 SZ    xdut.z zf zc 0 swz
 .model swz sw(vt=0.5 vh=0 ron=1 roff=1e12)
+* the same for the five unheld nodes in the n runs (finding R16)
+VNC   ncl  0 PWL(0 {non} 1n {non} 2n 0)
+VNF   nf   0 DC {nlev}
+SN1   xdut.drp    nf ncl 0 swz
+SN2   xdut.drn    nf ncl 0 swz
+SN3   xdut.xyx.d1 nf ncl 0 swz
+SN4   xdut.xyx.t  nf ncl 0 swz
+SN5   xdut.xz.pd1 nf ncl 0 swz
 
 .control
 set num_threads=1
 save vdd i(vdd) xdut.z
-foreach run 1 2 3
+foreach run 1 2 3 4 5
   if $run = 1
     alterparam zon=0
     alterparam zlev=0
@@ -52,6 +65,20 @@ foreach run 1 2 3
     alterparam zlev=0
     alterparam pdlev=$s_vdd
     set rn = z_lo
+  end
+  if $run = 4
+    alterparam zon=0
+    alterparam zlev=0
+    alterparam non=1
+    alterparam nlev=$s_vdd
+    alterparam pdlev=$s_vdd
+    set rn = n_hi
+  end
+  if $run = 5
+    alterparam non=1
+    alterparam nlev=0
+    alterparam pdlev=$s_vdd
+    set rn = n_lo
   end
   reset
   tran 1n 50.5u 0 20n
@@ -92,6 +119,14 @@ foreach run 1 2 3
       echo "idd_z_lo_ua = $&ua"
       echo "z_lo_v = $&m_z"
       echo "z_lo_peak_ua = $&pk"
+    end
+    if $run = 4
+      echo "idd_n_hi_ua = $&ua"
+      echo "n_hi_peak_ua = $&pk"
+    end
+    if $run = 5
+      echo "idd_n_lo_ua = $&ua"
+      echo "n_lo_peak_ua = $&pk"
     end
   end
 end

@@ -4,6 +4,11 @@ Texor: wake-up from power-down (Texor specification, section 3, row wakeup)
 *  z_hi  powered down with Z held at VDD at the operating point, released at
 *        2 ns; PD falls at t0 = 200 ns (second design review, case 1)
 *  z_lo  the same with Z held at VSS
+*  n_hi  powered down with DRP, DRN, D1 (ccii_yx's mirror gate), T (the like
+*        pair's sources and well) and PD1 (ccii_z's n-sensor bias gate), the nodes
+*        that nothing holds in power-down, held at VDD at the operating point and
+*        released at 2 ns; PD falls at t0 = 200 ns (design review, finding R16)
+*  n_lo  the same with those five nodes held at VSS
 * wake: time from t0 (start of PD's 1 ns fall) until VOUT enters and stays within
 * 4 mV of its final value, final = VOUT at t0 + 2 us. Waveforms resampled to
 * 0.1 ns (max solver step 0.5 ns); a figure is the last sample outside its band.
@@ -17,7 +22,7 @@ Texor: wake-up from power-down (Texor specification, section 3, row wakeup)
 * 20 mV +-5 % at VOUT at t0 + 2.45 us. No figure of a run that is not alive.
 .include design/texor.spice
 .include benches/design_idd.inc
-.param t0=1u zon=0 zlev=0
+.param t0=1u zon=0 zlev=0 non=0 nlev=0
 
 * fixture (Texor specification, section 2)
 VDD   vdd  0 {vdd}
@@ -35,11 +40,19 @@ VZC   zc   0 PWL(0 {zon} 1n {zon} 2n 0)
 VZF   zf   0 DC {zlev}
 SZ    xdut.z zf zc 0 swz
 .model swz sw(vt=0.5 vh=0 ron=1 roff=1e12)
+* the same for the five unheld nodes in the n runs (finding R16)
+VNC   ncl  0 PWL(0 {non} 1n {non} 2n 0)
+VNF   nf   0 DC {nlev}
+SN1   xdut.drp    nf ncl 0 swz
+SN2   xdut.drn    nf ncl 0 swz
+SN3   xdut.xyx.d1 nf ncl 0 swz
+SN4   xdut.xyx.t  nf ncl 0 swz
+SN5   xdut.xz.pd1 nf ncl 0 swz
 
 .control
 set num_threads=1
 save vout vref src vdd i(vdd) idd_design xdut.nb xdut.pb xdut.x xdut.z
-foreach run 1 2 3
+foreach run 1 2 3 4 5
   if $run = 1
     alterparam t0=1u
     alterparam zon=0
@@ -60,6 +73,22 @@ foreach run 1 2 3
     alterparam zlev=0
     let t0v = 2e-7
     set rn = z_lo
+  end
+  if $run = 4
+    alterparam t0=200n
+    alterparam zon=0
+    alterparam zlev=0
+    alterparam non=1
+    alterparam nlev=$s_vdd
+    let t0v = 2e-7
+    set rn = n_hi
+  end
+  if $run = 5
+    alterparam t0=200n
+    alterparam non=1
+    alterparam nlev=0
+    let t0v = 2e-7
+    set rn = n_lo
   end
   reset
   let td = t0v + 2.5e-6
@@ -156,6 +185,12 @@ foreach run 1 2 3
     end
     if $run = 3
       echo "wake_z_lo_ns = $&wk"
+    end
+    if $run = 4
+      echo "wake_n_hi_ns = $&wk"
+    end
+    if $run = 5
+      echo "wake_n_lo_ns = $&wk"
     end
   end
 end

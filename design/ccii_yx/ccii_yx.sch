@@ -4,154 +4,232 @@ K {}
 V {}
 S {}
 E {}
-T {ccii_yx: translinear class-AB Y-to-X follower with shunt feedback} 0 -300 0 0 0.7 0.7 {}
-C {iopin.sym} -320 -320 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -320 -280 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -260 -240 0 0 {name=p3 lab=Y}
-C {opin.sym} -320 -200 0 0 {name=p4 lab=X}
-C {opin.sym} -320 -160 0 0 {name=p5 lab=DRP}
-C {opin.sym} -320 -120 0 0 {name=p6 lab=DRN}
-C {ipin.sym} -260 -80 0 0 {name=p7 lab=NB}
-C {ipin.sym} -260 -40 0 0 {name=p8 lab=PB}
-C {ipin.sym} -260 0 0 0 {name=p9 lab=PC}
-C {ipin.sym} -260 40 0 0 {name=p10 lab=PD}
-C {ipin.sym} -260 80 0 0 {name=p11 lab=PDB}
-T {shunt stage: like pair compares Y with X (isolated p-well, body at tail T), 150 uA tail} 0 80 0 0 0.4 0.4 {layer=4}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 200 0 0 {name=MT W=40 L=1 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {lab_pin.sym} 80 200 0 0 {name=l1 sig_type=std_logic lab=NB}
-N 120 170 120 140 {lab=T}
-C {lab_pin.sym} 120 140 0 1 {name=l2 sig_type=std_logic lab=T}
-N 120 230 120 260 {lab=VSS}
-C {lab_pin.sym} 120 260 0 1 {name=l3 sig_type=std_logic lab=VSS}
-N 120 200 230 200 {lab=VSS}
-C {lab_pin.sym} 230 200 0 1 {name=l4 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 440 200 0 0 {name=M1 W=40 L=2 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {lab_pin.sym} 420 200 0 0 {name=l5 sig_type=std_logic lab=Y}
-N 460 170 460 140 {lab=D1}
-C {lab_pin.sym} 460 140 0 1 {name=l6 sig_type=std_logic lab=D1}
-N 460 230 460 260 {lab=T}
-C {lab_pin.sym} 460 260 0 1 {name=l7 sig_type=std_logic lab=T}
-N 460 200 570 200 {lab=T}
-C {lab_pin.sym} 570 200 0 1 {name=l8 sig_type=std_logic lab=T}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 780 200 0 0 {name=M2 W=40 L=2 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {lab_pin.sym} 760 200 0 0 {name=l9 sig_type=std_logic lab=X}
-N 800 170 800 140 {lab=G}
-C {lab_pin.sym} 800 140 0 1 {name=l10 sig_type=std_logic lab=G}
-N 800 230 800 260 {lab=T}
-C {lab_pin.sym} 800 260 0 1 {name=l11 sig_type=std_logic lab=T}
-N 800 200 910 200 {lab=T}
-C {lab_pin.sym} 910 200 0 1 {name=l12 sig_type=std_logic lab=T}
-T {p mirror with low-voltage cascode (gates at PC): equal Vsd on XM3/XM4, high impedance at G} 0 408 0 0 0.4 0.4 {layer=4}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 528 0 0 {name=M3 W=80 L=1 nf=1 mult=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {lab_pin.sym} 80 528 0 0 {name=l13 sig_type=std_logic lab=D1}
-N 120 498 120 468 {lab=VDD}
-C {lab_pin.sym} 120 468 0 1 {name=l14 sig_type=std_logic lab=VDD}
-N 120 558 120 588 {lab=E1}
-C {lab_pin.sym} 120 588 0 1 {name=l15 sig_type=std_logic lab=E1}
-N 120 528 230 528 {lab=VDD}
-C {lab_pin.sym} 230 528 0 1 {name=l16 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 440 528 0 0 {name=M4 W=80 L=1 nf=1 mult=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {lab_pin.sym} 420 528 0 0 {name=l17 sig_type=std_logic lab=D1}
-N 460 498 460 468 {lab=VDD}
-C {lab_pin.sym} 460 468 0 1 {name=l18 sig_type=std_logic lab=VDD}
-N 460 558 460 588 {lab=E2}
-C {lab_pin.sym} 460 588 0 1 {name=l19 sig_type=std_logic lab=E2}
-N 460 528 570 528 {lab=VDD}
-C {lab_pin.sym} 570 528 0 1 {name=l20 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 780 528 0 0 {name=M3C W=60 L=1 nf=1 mult=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {lab_pin.sym} 760 528 0 0 {name=l21 sig_type=std_logic lab=PC}
-N 800 498 800 468 {lab=E1}
-C {lab_pin.sym} 800 468 0 1 {name=l22 sig_type=std_logic lab=E1}
-N 800 558 800 588 {lab=D1}
-C {lab_pin.sym} 800 588 0 1 {name=l23 sig_type=std_logic lab=D1}
-N 800 528 910 528 {lab=VDD}
-C {lab_pin.sym} 910 528 0 1 {name=l24 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1120 528 0 0 {name=M4C W=60 L=1 nf=1 mult=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {lab_pin.sym} 1100 528 0 0 {name=l25 sig_type=std_logic lab=PC}
-N 1140 498 1140 468 {lab=E2}
-C {lab_pin.sym} 1140 468 0 1 {name=l26 sig_type=std_logic lab=E2}
-N 1140 558 1140 588 {lab=G}
-C {lab_pin.sym} 1140 588 0 1 {name=l27 sig_type=std_logic lab=G}
-N 1140 528 1250 528 {lab=VDD}
-C {lab_pin.sym} 1250 528 0 1 {name=l28 sig_type=std_logic lab=VDD}
-T {level shifters (60 uA each) buffer G onto the output gates A and B} 0 736 0 0 0.4 0.4 {layer=4}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 856 0 0 {name=MIA W=48 L=1 nf=1 mult=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {lab_pin.sym} 80 856 0 0 {name=l29 sig_type=std_logic lab=PB}
-N 120 826 120 796 {lab=VDD}
-C {lab_pin.sym} 120 796 0 1 {name=l30 sig_type=std_logic lab=VDD}
-N 120 886 120 916 {lab=A}
-C {lab_pin.sym} 120 916 0 1 {name=l31 sig_type=std_logic lab=A}
-N 120 856 230 856 {lab=VDD}
-C {lab_pin.sym} 230 856 0 1 {name=l32 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 440 856 0 0 {name=MLP W=36 L=0.5 nf=1 mult=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {lab_pin.sym} 420 856 0 0 {name=l33 sig_type=std_logic lab=G}
-N 460 826 460 796 {lab=A}
-C {lab_pin.sym} 460 796 0 1 {name=l34 sig_type=std_logic lab=A}
-N 460 886 460 916 {lab=VSS}
-C {lab_pin.sym} 460 916 0 1 {name=l35 sig_type=std_logic lab=VSS}
-N 460 856 570 856 {lab=A}
-C {lab_pin.sym} 570 856 0 1 {name=l36 sig_type=std_logic lab=A}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 780 856 0 0 {name=MLN W=12 L=0.5 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {lab_pin.sym} 760 856 0 0 {name=l37 sig_type=std_logic lab=G}
-N 800 826 800 796 {lab=VDD}
-C {lab_pin.sym} 800 796 0 1 {name=l38 sig_type=std_logic lab=VDD}
-N 800 886 800 916 {lab=B}
-C {lab_pin.sym} 800 916 0 1 {name=l39 sig_type=std_logic lab=B}
-N 800 856 910 856 {lab=B}
-C {lab_pin.sym} 910 856 0 1 {name=l40 sig_type=std_logic lab=B}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1120 856 0 0 {name=MIB W=16 L=1 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {lab_pin.sym} 1100 856 0 0 {name=l41 sig_type=std_logic lab=NB}
-N 1140 826 1140 796 {lab=B}
-C {lab_pin.sym} 1140 796 0 1 {name=l42 sig_type=std_logic lab=B}
-N 1140 886 1140 916 {lab=VSS}
-C {lab_pin.sym} 1140 916 0 1 {name=l43 sig_type=std_logic lab=VSS}
-N 1140 856 1250 856 {lab=VSS}
-C {lab_pin.sym} 1250 856 0 1 {name=l44 sig_type=std_logic lab=VSS}
-T {X output devices, 100 uA quiescent by the translinear loop (5/3 of the shifters)} 0 1064 0 0 0.4 0.4 {layer=4}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 1184 0 0 {name=MXN W=20 L=0.5 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {lab_pin.sym} 80 1184 0 0 {name=l45 sig_type=std_logic lab=A}
-N 120 1154 120 1124 {lab=DRP}
-C {lab_pin.sym} 120 1124 0 1 {name=l46 sig_type=std_logic lab=DRP}
-N 120 1214 120 1244 {lab=X}
-C {lab_pin.sym} 120 1244 0 1 {name=l47 sig_type=std_logic lab=X}
-N 120 1184 230 1184 {lab=X}
-C {lab_pin.sym} 230 1184 0 1 {name=l48 sig_type=std_logic lab=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 440 1184 0 0 {name=MXP W=60 L=0.5 nf=1 mult=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {lab_pin.sym} 420 1184 0 0 {name=l49 sig_type=std_logic lab=B}
-N 460 1154 460 1124 {lab=X}
-C {lab_pin.sym} 460 1124 0 1 {name=l50 sig_type=std_logic lab=X}
-N 460 1214 460 1244 {lab=DRN}
-C {lab_pin.sym} 460 1244 0 1 {name=l51 sig_type=std_logic lab=DRN}
-N 460 1184 570 1184 {lab=X}
-C {lab_pin.sym} 570 1184 0 1 {name=l52 sig_type=std_logic lab=X}
-T {power-down parking} 0 1392 0 0 0.4 0.4 {layer=4}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 1512 0 0 {name=SA W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {lab_pin.sym} 80 1512 0 0 {name=l53 sig_type=std_logic lab=PD}
-N 120 1482 120 1452 {lab=A}
-C {lab_pin.sym} 120 1452 0 1 {name=l54 sig_type=std_logic lab=A}
-N 120 1542 120 1572 {lab=X}
-C {lab_pin.sym} 120 1572 0 1 {name=l55 sig_type=std_logic lab=X}
-N 120 1512 230 1512 {lab=VSS}
-C {lab_pin.sym} 230 1512 0 1 {name=l56 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 440 1512 0 0 {name=SB W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {lab_pin.sym} 420 1512 0 0 {name=l57 sig_type=std_logic lab=PDB}
-N 460 1482 460 1452 {lab=X}
-C {lab_pin.sym} 460 1452 0 1 {name=l58 sig_type=std_logic lab=X}
-N 460 1542 460 1572 {lab=B}
-C {lab_pin.sym} 460 1572 0 1 {name=l59 sig_type=std_logic lab=B}
-N 460 1512 570 1512 {lab=VDD}
-C {lab_pin.sym} 570 1512 0 1 {name=l60 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 780 1512 0 0 {name=SG W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {lab_pin.sym} 760 1512 0 0 {name=l61 sig_type=std_logic lab=PD}
-N 800 1482 800 1452 {lab=G}
-C {lab_pin.sym} 800 1452 0 1 {name=l62 sig_type=std_logic lab=G}
-N 800 1542 800 1572 {lab=X}
-C {lab_pin.sym} 800 1572 0 1 {name=l63 sig_type=std_logic lab=X}
-N 800 1512 910 1512 {lab=VSS}
-C {lab_pin.sym} 910 1512 0 1 {name=l64 sig_type=std_logic lab=VSS}
-T {deep n-well under the isolated p-wells (R1), to substrate; the p-well to deep n-well junctions are left out (see design notes)} 0 1720 0 0 0.4 0.4 {layer=4}
-C {sky130_fd_pr/diode.sym} 100 1840 0 0 {name=DDN model=model__parasitic__diode_ps2dn area=400 perim=90 spiceprefix=X}
-N 100 1870 100 1900 {lab=VSS}
-C {lab_pin.sym} 100 1900 0 1 {name=l65 sig_type=std_logic lab=VSS}
-N 100 1810 100 1780 {lab=VDD}
-C {lab_pin.sym} 100 1780 0 1 {name=l66 sig_type=std_logic lab=VDD}
+T {ccii_yx: translinear class-AB Y-to-X follower with shunt feedback} 0 -460 0 0 0.7 0.7 {}
+T {Translinear loop G -> A -> X -> B -> G: Vsg(MLP) + Vgs(MLN) = Vgs(MXN) + Vsg(MXP) sets the X output devices' quiescent current from the level shifters'.
+Shunt loop: X -> like pair (M2 against M1 at Y) -> cascoded p mirror -> G -> level shifters -> output devices -> X (bottom wire back to M2): it holds X at Y
+and lowers Rx. Every n device of the two loops and of the like pair sits in an isolated p-well with its body at its own source, every p device of the
+translinear loop in its own n-well (R1). Output devices' drains: DRP (n device) and DRN (p device) to ccii_z.} 0 -400 0 0 0.3 0.3 {}
+C {iopin.sym} 160 0 0 1 {name=p1 lab=VDD}
+C {iopin.sym} 200 720 0 1 {name=p2 lab=VSS}
+C {ipin.sym} 100 420 0 0 {name=p3 lab=Y}
+C {iopin.sym} 1840 400 0 0 {name=p4 lab=X}
+C {opin.sym} 1640 60 0 0 {name=p5 lab=DRP}
+C {opin.sym} 1640 690 0 0 {name=p6 lab=DRN}
+C {ipin.sym} 2200 -200 0 0 {name=p7 lab=NB}
+C {ipin.sym} 2200 -160 0 0 {name=p8 lab=PB}
+C {ipin.sym} 2200 -120 0 0 {name=p9 lab=PC}
+C {ipin.sym} 2200 -80 0 0 {name=p10 lab=PD}
+C {ipin.sym} 2200 -40 0 0 {name=p11 lab=PDB}
+T {bias lines and power-down} 2140 -250 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 480 600 0 0 {name=MT W=40 L=1 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 280 420 0 0 {name=M1 W=40 L=2 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 720 420 0 1 {name=M2 W=40 L=2 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 320 120 0 1 {name=M3 W=80 L=1 nf=1 mult=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 680 120 0 0 {name=M4 W=80 L=1 nf=1 mult=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 320 260 0 1 {name=M3C W=60 L=1 nf=1 mult=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 680 260 0 0 {name=M4C W=60 L=1 nf=1 mult=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1140 120 0 0 {name=MIA W=60 L=1 nf=1 mult=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1140 260 0 0 {name=MLP W=36 L=0.5 nf=1 mult=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1140 460 0 0 {name=MLN W=12 L=0.5 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1140 620 0 0 {name=MIB W=20 L=1 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1580 260 0 0 {name=MXN W=20 L=0.5 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1580 460 0 0 {name=MXP W=60 L=0.5 nf=1 mult=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1340 260 0 0 {name=SA W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1340 460 0 0 {name=SB W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 860 420 0 0 {name=SG W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+N 160 0 1160 0 {lab=VDD}
+N 200 720 500 720 {lab=VSS}
+T {--- shunt stage: like pair, cascoded p mirror, output G} 0 -180 0 0 0.4 0.4 {layer=4}
+N 300 90 300 0 {lab=VDD}
+N 300 120 200 120 {lab=VDD}
+C {lab_pin.sym} 200 120 0 0 {name=l1 sig_type=std_logic lab=VDD}
+N 700 90 700 0 {lab=VDD}
+N 700 120 800 120 {lab=VDD}
+C {lab_pin.sym} 800 120 0 1 {name=l2 sig_type=std_logic lab=VDD}
+N 340 120 500 120 {lab=D1}
+N 500 120 660 120 {lab=D1}
+N 300 150 300 220 {lab=E1}
+N 300 220 300 230 {lab=E1}
+C {lab_wire.sym} 300 195 0 0 {name=l3 sig_type=std_logic lab=E1}
+N 700 150 700 230 {lab=E2}
+C {lab_wire.sym} 700 195 0 1 {name=l4 sig_type=std_logic lab=E2}
+N 340 260 360 260 {lab=PC}
+C {lab_pin.sym} 360 260 0 1 {name=l5 sig_type=std_logic lab=PC}
+N 300 260 200 260 {lab=VDD}
+C {lab_pin.sym} 200 260 0 0 {name=l6 sig_type=std_logic lab=VDD}
+N 660 260 640 260 {lab=PC}
+C {lab_pin.sym} 640 260 0 0 {name=l7 sig_type=std_logic lab=PC}
+N 700 260 800 260 {lab=VDD}
+C {lab_pin.sym} 800 260 0 1 {name=l8 sig_type=std_logic lab=VDD}
+N 300 290 300 340 {lab=D1}
+N 300 340 300 390 {lab=D1}
+N 300 340 500 340 {lab=D1}
+N 500 340 500 190 {lab=D1}
+N 500 190 500 120 {lab=D1}
+C {lab_wire.sym} 400 340 0 0 {name=l9 sig_type=std_logic lab=D1}
+N 700 290 700 320 {lab=G}
+N 700 320 700 390 {lab=G}
+N 700 320 880 320 {lab=G}
+C {lab_wire.sym} 990 320 0 0 {name=l10 sig_type=std_logic lab=G}
+N 100 420 260 420 {lab=Y}
+N 300 420 420 420 {lab=T}
+N 420 420 420 500 {lab=T}
+N 700 420 580 420 {lab=T}
+N 580 420 580 500 {lab=T}
+N 300 450 300 500 {lab=T}
+N 300 500 360 500 {lab=T}
+N 360 500 420 500 {lab=T}
+N 420 500 500 500 {lab=T}
+N 500 500 580 500 {lab=T}
+N 580 500 700 500 {lab=T}
+N 700 500 700 450 {lab=T}
+N 500 500 500 570 {lab=T}
+C {lab_wire.sym} 660 500 0 0 {name=l11 sig_type=std_logic lab=T}
+N 460 600 440 600 {lab=NB}
+C {lab_pin.sym} 440 600 0 0 {name=l12 sig_type=std_logic lab=NB}
+N 500 600 600 600 {lab=VSS}
+C {lab_pin.sym} 600 600 0 1 {name=l13 sig_type=std_logic lab=VSS}
+N 500 630 500 720 {lab=VSS}
+T {M1, M2: like pair in one isolated p-well, body at the tail T;
+L = 2 um so that the pair's offset stays small (design notes,
+note 3), W L = 80 um^2 >= 11 um^2 (sigma <= 3.5 mV)} -20 760 0 0 0.25 0.25 {layer=4}
+T {MT: tail from NB, 10 n units:
+162 uA at tt} 520 650 0 0 0.25 0.25 {layer=4}
+T {M3, M4 with the low-voltage cascodes M3C, M4C (gates at PC): equal Vsd
+on M3 and M4, high impedance at G. A plain mirror gave 38.7 dB of
+loop gain and 3.5 to 6.6 mV of offset; with the cascode 55 dB, X within
+1.2 mV of Y at tt (design notes, note 3)} -20 -120 0 0 0.25 0.25 {layer=4}
+N 740 420 760 420 {lab=X}
+N 760 420 760 480 {lab=X}
+N 760 480 760 800 {lab=X}
+N 760 800 1760 800 {lab=X}
+C {lab_wire.sym} 1200 800 0 0 {name=l14 sig_type=std_logic lab=X}
+N 880 390 880 320 {lab=G}
+N 840 420 820 420 {lab=PD}
+C {lab_pin.sym} 820 420 0 0 {name=l15 sig_type=std_logic lab=PD}
+N 880 420 980 420 {lab=VSS}
+C {lab_pin.sym} 980 420 0 1 {name=l16 sig_type=std_logic lab=VSS}
+N 880 450 880 480 {lab=X}
+N 880 480 760 480 {lab=X}
+T {SG: power-down,
+G parks at X (R9)} 820 500 0 0 0.25 0.25 {layer=4}
+T {--- level shifters, 71 and 81 uA at tt:
+buffer G onto the output gates A and B} 880 -200 0 0 0.4 0.4 {layer=4}
+N 1160 90 1160 0 {lab=VDD}
+N 1120 120 1100 120 {lab=PB}
+C {lab_pin.sym} 1100 120 0 0 {name=l17 sig_type=std_logic lab=PB}
+N 1160 120 1260 120 {lab=VDD}
+C {lab_pin.sym} 1260 120 0 1 {name=l18 sig_type=std_logic lab=VDD}
+N 1160 150 1160 190 {lab=A}
+N 1160 190 1160 230 {lab=A}
+N 1160 190 1240 190 {lab=A}
+N 1240 190 1360 190 {lab=A}
+N 1360 190 1540 190 {lab=A}
+C {lab_wire.sym} 1460 190 0 0 {name=l19 sig_type=std_logic lab=A}
+N 1540 190 1540 260 {lab=A}
+N 1540 260 1560 260 {lab=A}
+N 1160 260 1240 260 {lab=A}
+N 1240 260 1240 190 {lab=A}
+N 1160 290 1160 310 {lab=VSS}
+C {lab_pin.sym} 1160 310 0 0 {name=l20 sig_type=std_logic lab=VSS}
+N 1060 260 1060 320 {lab=G}
+N 1060 320 1060 460 {lab=G}
+N 1060 260 1120 260 {lab=G}
+N 1060 460 1120 460 {lab=G}
+N 1160 430 1160 410 {lab=VDD}
+C {lab_pin.sym} 1160 410 0 0 {name=l21 sig_type=std_logic lab=VDD}
+N 1160 460 1240 460 {lab=B}
+N 1240 460 1240 540 {lab=B}
+N 1160 490 1160 540 {lab=B}
+N 1160 540 1160 590 {lab=B}
+N 1160 540 1240 540 {lab=B}
+N 1240 540 1360 540 {lab=B}
+N 1360 540 1540 540 {lab=B}
+C {lab_wire.sym} 1460 540 0 0 {name=l22 sig_type=std_logic lab=B}
+N 1540 540 1540 460 {lab=B}
+N 1540 460 1560 460 {lab=B}
+N 1120 620 1100 620 {lab=NB}
+C {lab_pin.sym} 1100 620 0 0 {name=l23 sig_type=std_logic lab=NB}
+N 1160 620 1260 620 {lab=VSS}
+C {lab_pin.sym} 1260 620 0 1 {name=l24 sig_type=std_logic lab=VSS}
+N 1160 650 1160 680 {lab=VSS}
+C {lab_pin.sym} 1160 680 0 0 {name=l25 sig_type=std_logic lab=VSS}
+T {MIA: 5 p units on PB: 71 uA into A at tt (was 4: a faster
+node A and more X quiescent, design notes, notes 17, 18)
+MLP: p follower G -> A, own n-well at A (R1)} 880 -120 0 0 0.25 0.25 {layer=4}
+T {MLN: n follower G -> B, isolated
+p-well at B (R1)
+MIB: 5 n units on NB: 81 uA out of B at tt (was 4, notes 17, 18)} 840 700 0 0 0.25 0.25 {layer=4}
+N 1360 230 1360 190 {lab=A}
+N 1320 260 1300 260 {lab=PD}
+C {lab_pin.sym} 1300 260 0 0 {name=l26 sig_type=std_logic lab=PD}
+N 1360 260 1440 260 {lab=VSS}
+C {lab_pin.sym} 1440 260 0 1 {name=l27 sig_type=std_logic lab=VSS}
+N 1360 290 1360 360 {lab=X}
+N 1360 430 1360 360 {lab=X}
+N 1320 460 1300 460 {lab=PDB}
+C {lab_pin.sym} 1300 460 0 0 {name=l28 sig_type=std_logic lab=PDB}
+N 1360 460 1440 460 {lab=VDD}
+C {lab_pin.sym} 1440 460 0 1 {name=l29 sig_type=std_logic lab=VDD}
+N 1360 490 1360 540 {lab=B}
+N 1360 360 1600 360 {lab=X}
+T {SA, SB: power-down, A and B
+park at X: output devices off at
+Vgs = 0 (R9)} 1280 -40 0 0 0.25 0.25 {layer=4}
+T {--- X output devices} 1560 -180 0 0 0.4 0.4 {layer=4}
+N 1600 230 1600 60 {lab=DRP}
+N 1600 60 1640 60 {lab=DRP}
+N 1600 290 1600 360 {lab=X}
+N 1600 360 1600 400 {lab=X}
+N 1600 400 1600 430 {lab=X}
+N 1600 260 1680 260 {lab=X}
+N 1680 260 1680 400 {lab=X}
+N 1600 460 1700 460 {lab=X}
+N 1700 460 1700 400 {lab=X}
+N 1600 400 1680 400 {lab=X}
+N 1680 400 1700 400 {lab=X}
+N 1700 400 1760 400 {lab=X}
+N 1760 400 1840 400 {lab=X}
+N 1760 400 1760 800 {lab=X}
+N 1600 490 1600 690 {lab=DRN}
+N 1600 690 1640 690 {lab=DRN}
+T {MXN, MXP: 92 uA quiescent at tt, set by the translinear
+loop from the shifters' currents (Rx without the loop ~ 1/(gmn + gmp)); bodies at X (R1):
+MXN in an isolated p-well, MXP in its own n-well} 1560 -120 0 0 0.25 0.25 {layer=4}
+T {The deep n-wells under the isolated p-wells
+(R1) meet the substrate in a junction that
+Magic extracts as capacitance only: its kit
+diode stands in design/texor.spice (xddn_yx)} 1900 660 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 560 0 0 {name=CT model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+N 360 500 360 530 {lab=T}
+N 360 590 360 640 {lab=VSS}
+C {lab_pin.sym} 360 640 0 0 {name=l35 sig_type=std_logic lab=VSS}
+T {CT: 15 x 15 um MIM, 0.46 pF on the tail T
+(top plate T, bottom plate on the quiet side,
+VSS). Above ~100 MHz it holds T, so M2 alone
+drives G with the pair's whole gm and the
+mirror's pole leaves the shunt loop: +9 deg
+of phase margin (design notes, note 17)} -80 545 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 270 2 0 {name=CC model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
+N 960 300 960 320 {lab=G}
+N 880 320 960 320 {lab=G}
+N 960 320 1060 320 {lab=G}
+N 960 240 960 220 {lab=VSS}
+C {lab_pin.sym} 960 220 0 0 {name=l32 sig_type=std_logic lab=VSS}
+T {CC: 3.5 x 3.5 um MIM, 27 fF
+on G (top plate G, bottom
+plate VSS): sets the shunt
+loop's crossover at 200 to
+280 MHz, below the poles of
+A, B and X (notes 17, 18)} 850 120 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 190 0 1 {name=M3T W=0.8 L=1 nf=1 mult=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+N 440 190 500 190 {lab=D1}
+N 400 220 300 220 {lab=E1}
+N 400 160 400 140 {lab=VDD}
+C {lab_pin.sym} 400 140 0 1 {name=l33 sig_type=std_logic lab=VDD}
+N 400 190 380 190 {lab=VDD}
+C {lab_pin.sym} 380 190 0 0 {name=l34 sig_type=std_logic lab=VDD}
+T {M3T: 0.8 / 1 in parallel with M3 (1 %):
+nulls the unlike term at tt, the pair's
+drains sitting at D1 and G (architecture,
+section 3: systematic offset; note 18)} 820 40 0 0 0.25 0.25 {layer=4}

@@ -4,155 +4,195 @@ K {}
 V {}
 S {}
 E {}
-T {ccii_z: low-voltage current sensors and cascoded push-pull copies into Z} 0 -300 0 0 0.7 0.7 {}
-C {iopin.sym} -320 -320 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -320 -280 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -260 -240 0 0 {name=p3 lab=DRP}
-C {ipin.sym} -260 -200 0 0 {name=p4 lab=DRN}
-C {opin.sym} -320 -160 0 0 {name=p5 lab=Z}
-C {ipin.sym} -260 -120 0 0 {name=p6 lab=NB}
-C {ipin.sym} -260 -80 0 0 {name=p7 lab=NC}
-C {ipin.sym} -260 -40 0 0 {name=p8 lab=PC}
-C {ipin.sym} -260 0 0 0 {name=p9 lab=PD}
-C {ipin.sym} -260 40 0 0 {name=p10 lab=PDB}
-T {p sensor (flipped voltage follower) at DRP} 0 80 0 0 0.4 0.4 {layer=4}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 200 0 0 {name=MFP W=60 L=0.5 nf=1 mult=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {lab_pin.sym} 80 200 0 0 {name=l1 sig_type=std_logic lab=GP}
-N 120 170 120 140 {lab=VDD}
-C {lab_pin.sym} 120 140 0 1 {name=l2 sig_type=std_logic lab=VDD}
-N 120 230 120 260 {lab=DRP}
-C {lab_pin.sym} 120 260 0 1 {name=l3 sig_type=std_logic lab=DRP}
-N 120 200 230 200 {lab=VDD}
-C {lab_pin.sym} 230 200 0 1 {name=l4 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 440 200 0 0 {name=MCP W=24 L=1 nf=1 mult=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {lab_pin.sym} 420 200 0 0 {name=l5 sig_type=std_logic lab=PC}
-N 460 170 460 140 {lab=DRP}
-C {lab_pin.sym} 460 140 0 1 {name=l6 sig_type=std_logic lab=DRP}
-N 460 230 460 260 {lab=GP}
-C {lab_pin.sym} 460 260 0 1 {name=l7 sig_type=std_logic lab=GP}
-N 460 200 570 200 {lab=VDD}
-C {lab_pin.sym} 570 200 0 1 {name=l8 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 780 200 0 0 {name=MSN W=8 L=1 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {lab_pin.sym} 760 200 0 0 {name=l9 sig_type=std_logic lab=NB}
-N 800 170 800 140 {lab=GP}
-C {lab_pin.sym} 800 140 0 1 {name=l10 sig_type=std_logic lab=GP}
-N 800 230 800 260 {lab=VSS}
-C {lab_pin.sym} 800 260 0 1 {name=l11 sig_type=std_logic lab=VSS}
-N 800 200 910 200 {lab=VSS}
-C {lab_pin.sym} 910 200 0 1 {name=l12 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1120 200 0 0 {name=MZP W=60 L=0.5 nf=1 mult=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {lab_pin.sym} 1100 200 0 0 {name=l13 sig_type=std_logic lab=GP}
-N 1140 170 1140 140 {lab=VDD}
-C {lab_pin.sym} 1140 140 0 1 {name=l14 sig_type=std_logic lab=VDD}
-N 1140 230 1140 260 {lab=ZP}
-C {lab_pin.sym} 1140 260 0 1 {name=l15 sig_type=std_logic lab=ZP}
-N 1140 200 1250 200 {lab=VDD}
-C {lab_pin.sym} 1250 200 0 1 {name=l16 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1460 200 0 0 {name=MZPC W=82 L=1 nf=1 mult=1 ad=23.78 as=23.78 pd=164.58 ps=164.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {lab_pin.sym} 1440 200 0 0 {name=l17 sig_type=std_logic lab=PC}
-N 1480 170 1480 140 {lab=ZP}
-C {lab_pin.sym} 1480 140 0 1 {name=l18 sig_type=std_logic lab=ZP}
-N 1480 230 1480 260 {lab=Z}
-C {lab_pin.sym} 1480 260 0 1 {name=l19 sig_type=std_logic lab=Z}
-N 1480 200 1590 200 {lab=VDD}
-C {lab_pin.sym} 1590 200 0 1 {name=l20 sig_type=std_logic lab=VDD}
-T {n sensor at DRN} 0 408 0 0 0.4 0.4 {layer=4}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 528 0 0 {name=MFN W=20 L=0.5 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {lab_pin.sym} 80 528 0 0 {name=l21 sig_type=std_logic lab=GN}
-N 120 498 120 468 {lab=DRN}
-C {lab_pin.sym} 120 468 0 1 {name=l22 sig_type=std_logic lab=DRN}
-N 120 558 120 588 {lab=VSS}
-C {lab_pin.sym} 120 588 0 1 {name=l23 sig_type=std_logic lab=VSS}
-N 120 528 230 528 {lab=VSS}
-C {lab_pin.sym} 230 528 0 1 {name=l24 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 440 528 0 0 {name=MCN W=8 L=1 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {lab_pin.sym} 420 528 0 0 {name=l25 sig_type=std_logic lab=NC}
-N 460 498 460 468 {lab=GN}
-C {lab_pin.sym} 460 468 0 1 {name=l26 sig_type=std_logic lab=GN}
-N 460 558 460 588 {lab=DRN}
-C {lab_pin.sym} 460 588 0 1 {name=l27 sig_type=std_logic lab=DRN}
-N 460 528 570 528 {lab=VSS}
-C {lab_pin.sym} 570 528 0 1 {name=l28 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 780 528 0 0 {name=MSP W=36 L=1 nf=1 mult=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {lab_pin.sym} 760 528 0 0 {name=l29 sig_type=std_logic lab=PD1}
-N 800 498 800 468 {lab=VDD}
-C {lab_pin.sym} 800 468 0 1 {name=l30 sig_type=std_logic lab=VDD}
-N 800 558 800 588 {lab=E4}
-C {lab_pin.sym} 800 588 0 1 {name=l31 sig_type=std_logic lab=E4}
-N 800 528 910 528 {lab=VDD}
-C {lab_pin.sym} 910 528 0 1 {name=l32 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1120 528 0 0 {name=MSPC W=36 L=1 nf=1 mult=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {lab_pin.sym} 1100 528 0 0 {name=l33 sig_type=std_logic lab=PC}
-N 1140 498 1140 468 {lab=E4}
-C {lab_pin.sym} 1140 468 0 1 {name=l34 sig_type=std_logic lab=E4}
-N 1140 558 1140 588 {lab=GN}
-C {lab_pin.sym} 1140 588 0 1 {name=l35 sig_type=std_logic lab=GN}
-N 1140 528 1250 528 {lab=VDD}
-C {lab_pin.sym} 1250 528 0 1 {name=l36 sig_type=std_logic lab=VDD}
-T {the n sensor's bias is a copy of the p sensor's (XMSN2 ~ XMSN at equal Vds, low-voltage cascode p mirror)} 0 736 0 0 0.4 0.4 {layer=4}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 856 0 0 {name=MSN2 W=8 L=1 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {lab_pin.sym} 80 856 0 0 {name=l37 sig_type=std_logic lab=NB}
-N 120 826 120 796 {lab=PD1}
-C {lab_pin.sym} 120 796 0 1 {name=l38 sig_type=std_logic lab=PD1}
-N 120 886 120 916 {lab=VSS}
-C {lab_pin.sym} 120 916 0 1 {name=l39 sig_type=std_logic lab=VSS}
-N 120 856 230 856 {lab=VSS}
-C {lab_pin.sym} 230 856 0 1 {name=l40 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 440 856 0 0 {name=MPD W=36 L=1 nf=1 mult=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {lab_pin.sym} 420 856 0 0 {name=l41 sig_type=std_logic lab=PD1}
-N 460 826 460 796 {lab=VDD}
-C {lab_pin.sym} 460 796 0 1 {name=l42 sig_type=std_logic lab=VDD}
-N 460 886 460 916 {lab=E3}
-C {lab_pin.sym} 460 916 0 1 {name=l43 sig_type=std_logic lab=E3}
-N 460 856 570 856 {lab=VDD}
-C {lab_pin.sym} 570 856 0 1 {name=l44 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 780 856 0 0 {name=MPDC W=36 L=1 nf=1 mult=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {lab_pin.sym} 760 856 0 0 {name=l45 sig_type=std_logic lab=PC}
-N 800 826 800 796 {lab=E3}
-C {lab_pin.sym} 800 796 0 1 {name=l46 sig_type=std_logic lab=E3}
-N 800 886 800 916 {lab=PD1}
-C {lab_pin.sym} 800 916 0 1 {name=l47 sig_type=std_logic lab=PD1}
-N 800 856 910 856 {lab=VDD}
-C {lab_pin.sym} 910 856 0 1 {name=l48 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1120 856 0 0 {name=MZN W=20 L=0.5 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {lab_pin.sym} 1100 856 0 0 {name=l49 sig_type=std_logic lab=GN}
-N 1140 826 1140 796 {lab=ZN}
-C {lab_pin.sym} 1140 796 0 1 {name=l50 sig_type=std_logic lab=ZN}
-N 1140 886 1140 916 {lab=VSS}
-C {lab_pin.sym} 1140 916 0 1 {name=l51 sig_type=std_logic lab=VSS}
-N 1140 856 1250 856 {lab=VSS}
-C {lab_pin.sym} 1250 856 0 1 {name=l52 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1460 856 0 0 {name=MZNC W=27 L=1 nf=1 mult=1 ad=7.83 as=7.83 pd=54.58 ps=54.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {lab_pin.sym} 1440 856 0 0 {name=l53 sig_type=std_logic lab=NC}
-N 1480 826 1480 796 {lab=Z}
-C {lab_pin.sym} 1480 796 0 1 {name=l54 sig_type=std_logic lab=Z}
-N 1480 886 1480 916 {lab=ZN}
-C {lab_pin.sym} 1480 916 0 1 {name=l55 sig_type=std_logic lab=ZN}
-N 1480 856 1590 856 {lab=VSS}
-C {lab_pin.sym} 1590 856 0 1 {name=l56 sig_type=std_logic lab=VSS}
-T {Z capacitance (sets the CFOA bandwidth)} 0 1064 0 0 0.4 0.4 {layer=4}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 1184 0 0 {name=CZ W=20 L=16 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {lab_pin.sym} 80 1184 0 0 {name=l57 sig_type=std_logic lab=Z}
-N 120 1154 120 1124 {lab=VSS}
-C {lab_pin.sym} 120 1124 0 1 {name=l58 sig_type=std_logic lab=VSS}
-N 120 1214 120 1244 {lab=VSS}
-C {lab_pin.sym} 120 1244 0 1 {name=l59 sig_type=std_logic lab=VSS}
-N 120 1184 230 1184 {lab=VSS}
-C {lab_pin.sym} 230 1184 0 1 {name=l60 sig_type=std_logic lab=VSS}
-T {power-down} 0 1392 0 0 0.4 0.4 {layer=4}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 1512 0 0 {name=SGP W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {lab_pin.sym} 80 1512 0 0 {name=l61 sig_type=std_logic lab=PDB}
-N 120 1482 120 1452 {lab=VDD}
-C {lab_pin.sym} 120 1452 0 1 {name=l62 sig_type=std_logic lab=VDD}
-N 120 1542 120 1572 {lab=GP}
-C {lab_pin.sym} 120 1572 0 1 {name=l63 sig_type=std_logic lab=GP}
-N 120 1512 230 1512 {lab=VDD}
-C {lab_pin.sym} 230 1512 0 1 {name=l64 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 440 1512 0 0 {name=SGN W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {lab_pin.sym} 420 1512 0 0 {name=l65 sig_type=std_logic lab=PD}
-N 460 1482 460 1452 {lab=GN}
-C {lab_pin.sym} 460 1452 0 1 {name=l66 sig_type=std_logic lab=GN}
-N 460 1542 460 1572 {lab=VSS}
-C {lab_pin.sym} 460 1572 0 1 {name=l67 sig_type=std_logic lab=VSS}
-N 460 1512 570 1512 {lab=VSS}
-C {lab_pin.sym} 570 1512 0 1 {name=l68 sig_type=std_logic lab=VSS}
+T {ccii_z: low-voltage current sensors and cascoded push-pull copies into Z} 0 -360 0 0 0.7 0.7 {}
+T {The X output devices' drain currents arrive at DRP (n device's drain, held near VDD - 0.3 V) and DRN (p device's drain, near 0.3 V) (R2). Each sensor is a
+flipped voltage follower: its common-gate device (MCP, MCN) passes the change of current to the gate node (GP, GN), which drives the shunt device (MFP, MFN)
+back at the input: a local loop. A copy of each shunt device (MZP, MZN) pushes or pulls the same current into Z, cascoded on the Z side only (CCII+).
+Top: p sensor and its copy. Bottom: n sensor, its bias (a copy of the p sensor's) and its copy. Right: Z, its capacitance and the output.} 0 -300 0 0 0.3 0.3 {}
+C {iopin.sym} 160 0 0 1 {name=p1 lab=VDD}
+C {iopin.sym} 160 1160 0 1 {name=p2 lab=VSS}
+C {ipin.sym} 0 190 0 0 {name=p3 lab=DRP}
+C {ipin.sym} 0 1000 0 0 {name=p4 lab=DRN}
+C {opin.sym} 1620 580 0 0 {name=p5 lab=Z}
+C {ipin.sym} 1960 -120 0 0 {name=p6 lab=NB}
+C {ipin.sym} 1960 -80 0 0 {name=p7 lab=NC}
+C {ipin.sym} 1960 -40 0 0 {name=p8 lab=PC}
+C {ipin.sym} 1960 0 0 0 {name=p9 lab=PD}
+C {ipin.sym} 1960 40 0 0 {name=p10 lab=PDB}
+T {bias lines and power-down} 1900 -170 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 320 120 0 1 {name=MFP W=60 L=0.5 nf=1 mult=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 280 260 0 0 {name=MCP W=24 L=1 nf=1 mult=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 280 400 0 0 {name=MSN W=8 L=1 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1280 120 0 0 {name=MZP W=60 L=0.5 nf=1 mult=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1320 260 0 1 {name=MZPC W=82 L=1 nf=1 mult=1 ad=23.78 as=23.78 pd=164.58 ps=164.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 720 1060 0 1 {name=MFN W=20 L=0.5 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 680 900 0 0 {name=MCN W=8 L=1 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 680 620 0 0 {name=MSP W=36 L=1 nf=1 mult=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 680 760 0 0 {name=MSPC W=36 L=1 nf=1 mult=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 280 900 0 0 {name=MSN2 W=8 L=1 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 280 620 0 0 {name=MPD W=36 L=1 nf=1 mult=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 280 760 0 0 {name=MPDC W=36 L=1 nf=1 mult=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1280 1060 0 0 {name=MZN W=20 L=0.5 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1320 900 0 1 {name=MZNC W=27 L=1 nf=1 mult=1 ad=7.83 as=7.83 pd=54.58 ps=54.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 650 0 0 {name=CZ model=cap_mim_m3_1 W=22.5 L=22.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 680 120 0 0 {name=SGP W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 940 900 0 0 {name=SGN W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+N 160 0 1300 0 {lab=VDD}
+N 160 1160 1460 1160 {lab=VSS}
+T {--- p sensor at DRP, and its copy into Z} 0 -200 0 0 0.4 0.4 {layer=4}
+N 300 90 300 0 {lab=VDD}
+N 300 120 200 120 {lab=VDD}
+C {lab_pin.sym} 200 120 0 0 {name=l1 sig_type=std_logic lab=VDD}
+N 0 190 300 190 {lab=DRP}
+N 300 150 300 190 {lab=DRP}
+N 300 190 300 230 {lab=DRP}
+N 260 260 240 260 {lab=PC}
+C {lab_pin.sym} 240 260 0 0 {name=l2 sig_type=std_logic lab=PC}
+N 300 260 400 260 {lab=VDD}
+C {lab_pin.sym} 400 260 0 1 {name=l3 sig_type=std_logic lab=VDD}
+N 300 290 300 330 {lab=GP}
+N 300 330 300 370 {lab=GP}
+N 300 330 460 330 {lab=GP}
+N 460 330 700 330 {lab=GP}
+N 700 330 1120 330 {lab=GP}
+C {lab_wire.sym} 900 330 0 0 {name=l4 sig_type=std_logic lab=GP}
+N 460 330 460 120 {lab=GP}
+N 460 120 340 120 {lab=GP}
+N 260 400 240 400 {lab=NB}
+C {lab_pin.sym} 240 400 0 0 {name=l5 sig_type=std_logic lab=NB}
+N 300 400 400 400 {lab=VSS}
+C {lab_pin.sym} 400 400 0 1 {name=l6 sig_type=std_logic lab=VSS}
+N 300 430 300 450 {lab=VSS}
+C {lab_pin.sym} 300 450 0 0 {name=l7 sig_type=std_logic lab=VSS}
+T {MFP: shunt device of the p sensor, W = 60 L = 0.5;
+at 1.7x width alpha rose at ss_3v0_m40 but the
+larger gate capacitance on GP made the loop peak
+(design notes, note 14): kept} 0 -150 0 0 0.25 0.25 {layer=4}
+T {MCP: common gate, gate at PC:
+holds DRP near VDD - 0.3 V (R2)} 20 280 0 0 0.25 0.25 {layer=4}
+T {MSN: the p sensor's bias
+current, from NB} 20 430 0 0 0.25 0.25 {layer=4}
+N 700 90 700 0 {lab=VDD}
+N 660 120 640 120 {lab=PDB}
+C {lab_pin.sym} 640 120 0 0 {name=l8 sig_type=std_logic lab=PDB}
+N 700 120 800 120 {lab=VDD}
+C {lab_pin.sym} 800 120 0 1 {name=l9 sig_type=std_logic lab=VDD}
+N 700 150 700 330 {lab=GP}
+T {SGP: power-down,
+GP -> VDD} 560 190 0 0 0.25 0.25 {layer=4}
+N 1120 330 1120 120 {lab=GP}
+N 1120 120 1260 120 {lab=GP}
+N 1300 90 1300 0 {lab=VDD}
+N 1300 120 1400 120 {lab=VDD}
+C {lab_pin.sym} 1400 120 0 1 {name=l10 sig_type=std_logic lab=VDD}
+N 1300 150 1300 230 {lab=ZP}
+C {lab_wire.sym} 1300 195 0 1 {name=l11 sig_type=std_logic lab=ZP}
+N 1340 260 1360 260 {lab=PC}
+C {lab_pin.sym} 1360 260 0 1 {name=l12 sig_type=std_logic lab=PC}
+N 1300 260 1200 260 {lab=VDD}
+C {lab_pin.sym} 1200 260 0 0 {name=l13 sig_type=std_logic lab=VDD}
+T {MZP = MFP: copy of the DRP current into Z;
+MZPC W = 82: the same current density as MCP,
+so the copy's drain sits within 15 mV of the
+sensor's (design notes, note 5)} 1420 40 0 0 0.25 0.25 {layer=4}
+T {--- n sensor at DRN, its bias and its copy into Z} 0 490 0 0 0.4 0.4 {layer=4}
+N 200 540 700 540 {lab=VDD}
+C {lab_pin.sym} 200 540 0 0 {name=l14 sig_type=std_logic lab=VDD}
+N 300 590 300 540 {lab=VDD}
+N 300 620 400 620 {lab=VDD}
+C {lab_pin.sym} 400 620 0 1 {name=l15 sig_type=std_logic lab=VDD}
+N 300 650 300 730 {lab=E3}
+C {lab_wire.sym} 300 695 0 1 {name=l16 sig_type=std_logic lab=E3}
+N 260 760 240 760 {lab=PC}
+C {lab_pin.sym} 240 760 0 0 {name=l17 sig_type=std_logic lab=PC}
+N 300 760 400 760 {lab=VDD}
+C {lab_pin.sym} 400 760 0 1 {name=l18 sig_type=std_logic lab=VDD}
+N 300 790 300 810 {lab=PD1}
+N 300 810 300 850 {lab=PD1}
+N 300 850 300 870 {lab=PD1}
+N 300 810 140 810 {lab=PD1}
+N 140 810 140 620 {lab=PD1}
+N 140 620 260 620 {lab=PD1}
+N 300 850 600 850 {lab=PD1}
+C {lab_wire.sym} 480 850 0 0 {name=l19 sig_type=std_logic lab=PD1}
+N 600 850 600 620 {lab=PD1}
+N 600 620 660 620 {lab=PD1}
+N 260 900 240 900 {lab=NB}
+C {lab_pin.sym} 240 900 0 0 {name=l20 sig_type=std_logic lab=NB}
+N 300 900 400 900 {lab=VSS}
+C {lab_pin.sym} 400 900 0 1 {name=l21 sig_type=std_logic lab=VSS}
+N 300 930 300 950 {lab=VSS}
+C {lab_pin.sym} 300 950 0 0 {name=l22 sig_type=std_logic lab=VSS}
+T {MSN2 = MSN at a like drain voltage, into a low-voltage
+cascoded p mirror (MPD, MPDC -> MSP, MSPC): the n sensor's
+bias is a copy of the p sensor's, so their difference does
+not flow into Z (design notes, note 6)} -100 1060 0 0 0.25 0.25 {layer=4}
+N 700 590 700 540 {lab=VDD}
+N 700 620 800 620 {lab=VDD}
+C {lab_pin.sym} 800 620 0 1 {name=l23 sig_type=std_logic lab=VDD}
+N 700 650 700 730 {lab=E4}
+C {lab_wire.sym} 700 695 0 1 {name=l24 sig_type=std_logic lab=E4}
+N 660 760 640 760 {lab=PC}
+C {lab_pin.sym} 640 760 0 0 {name=l25 sig_type=std_logic lab=PC}
+N 700 760 800 760 {lab=VDD}
+C {lab_pin.sym} 800 760 0 1 {name=l26 sig_type=std_logic lab=VDD}
+N 700 790 700 830 {lab=GN}
+N 700 830 700 870 {lab=GN}
+N 700 830 860 830 {lab=GN}
+N 860 830 960 830 {lab=GN}
+N 960 830 1120 830 {lab=GN}
+C {lab_wire.sym} 1060 830 0 0 {name=l27 sig_type=std_logic lab=GN}
+N 860 830 860 1060 {lab=GN}
+N 860 1060 740 1060 {lab=GN}
+N 660 900 640 900 {lab=NC}
+C {lab_pin.sym} 640 900 0 0 {name=l28 sig_type=std_logic lab=NC}
+N 700 900 800 900 {lab=VSS}
+C {lab_pin.sym} 800 900 0 1 {name=l29 sig_type=std_logic lab=VSS}
+N 0 1000 700 1000 {lab=DRN}
+N 700 930 700 1000 {lab=DRN}
+N 700 1000 700 1030 {lab=DRN}
+N 700 1060 600 1060 {lab=VSS}
+C {lab_pin.sym} 600 1060 0 0 {name=l30 sig_type=std_logic lab=VSS}
+N 700 1090 700 1160 {lab=VSS}
+T {MCN: common gate, gate at NC: holds DRN near 0.3 V (R2)
+MFN: shunt device of the n sensor, W = 20 L = 0.5 (note 14)} 440 1180 0 0 0.25 0.25 {layer=4}
+N 920 900 900 900 {lab=PD}
+C {lab_pin.sym} 900 900 0 0 {name=l31 sig_type=std_logic lab=PD}
+N 960 870 960 830 {lab=GN}
+N 960 900 1060 900 {lab=VSS}
+C {lab_pin.sym} 1060 900 0 1 {name=l32 sig_type=std_logic lab=VSS}
+N 960 930 960 950 {lab=VSS}
+C {lab_pin.sym} 960 950 0 0 {name=l33 sig_type=std_logic lab=VSS}
+T {SGN: power-down,
+GN -> VSS} 990 940 0 0 0.25 0.25 {layer=4}
+N 1120 830 1120 1060 {lab=GN}
+N 1120 1060 1260 1060 {lab=GN}
+N 1340 900 1360 900 {lab=NC}
+C {lab_pin.sym} 1360 900 0 1 {name=l34 sig_type=std_logic lab=NC}
+N 1300 900 1200 900 {lab=VSS}
+C {lab_pin.sym} 1200 900 0 0 {name=l35 sig_type=std_logic lab=VSS}
+N 1300 930 1300 1030 {lab=ZN}
+C {lab_wire.sym} 1300 985 0 1 {name=l36 sig_type=std_logic lab=ZN}
+N 1300 1060 1400 1060 {lab=VSS}
+C {lab_pin.sym} 1400 1060 0 1 {name=l37 sig_type=std_logic lab=VSS}
+N 1300 1090 1300 1160 {lab=VSS}
+T {MZN = MFN: copy of the DRN current into Z;
+MZNC W = 27: the same current density as
+MCN (design notes, note 5)} 1420 1100 0 0 0.25 0.25 {layer=4}
+N 1300 290 1300 580 {lab=Z}
+N 1300 580 1300 870 {lab=Z}
+N 1300 580 1460 580 {lab=Z}
+N 1460 580 1620 580 {lab=Z}
+N 1460 580 1460 620 {lab=Z}
+N 1460 680 1460 1160 {lab=VSS}
+T {CZ: Z capacitance: with Rf it sets the
+CFOA bandwidth (design notes, note 2:
+without it the first cut rang). The kit's
+MIM capacitor (R14), 22.5 x 22.5 um at
+2 fF/um^2 = 1.03 pF: 15 % over the MOS
+capacitor it replaced, for the CFOA's
+damping with the drawn core (design notes,
+note 18). Top plate (c0) on Z;
+bottom plate on the quiet side (VSS):
+the bottom plate carries the larger
+parasitic to substrate} 1500 700 0 0 0.25 0.25 {layer=4}

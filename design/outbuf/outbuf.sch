@@ -4,90 +4,256 @@ K {}
 V {}
 S {}
 E {}
-T {outbuf: translinear class-AB follower Z -> OUT} 0 -300 0 0 0.7 0.7 {}
-C {iopin.sym} -320 -320 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -320 -280 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -260 -240 0 0 {name=p3 lab=Z}
-C {opin.sym} -320 -200 0 0 {name=p4 lab=OUT}
-C {ipin.sym} -260 -160 0 0 {name=p5 lab=NB}
-C {ipin.sym} -260 -120 0 0 {name=p6 lab=PB}
-C {ipin.sym} -260 -80 0 0 {name=p7 lab=PD}
-C {ipin.sym} -260 -40 0 0 {name=p8 lab=PDB}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 200 0 0 {name=MIA W=48 L=1 nf=1 mult=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {lab_pin.sym} 80 200 0 0 {name=l1 sig_type=std_logic lab=PB}
-N 120 170 120 140 {lab=VDD}
-C {lab_pin.sym} 120 140 0 1 {name=l2 sig_type=std_logic lab=VDD}
-N 120 230 120 260 {lab=A}
-C {lab_pin.sym} 120 260 0 1 {name=l3 sig_type=std_logic lab=A}
-N 120 200 230 200 {lab=VDD}
-C {lab_pin.sym} 230 200 0 1 {name=l4 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 440 200 0 0 {name=MLP W=36 L=0.5 nf=1 mult=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {lab_pin.sym} 420 200 0 0 {name=l5 sig_type=std_logic lab=Z}
-N 460 170 460 140 {lab=A}
-C {lab_pin.sym} 460 140 0 1 {name=l6 sig_type=std_logic lab=A}
-N 460 230 460 260 {lab=VSS}
-C {lab_pin.sym} 460 260 0 1 {name=l7 sig_type=std_logic lab=VSS}
-N 460 200 570 200 {lab=A}
-C {lab_pin.sym} 570 200 0 1 {name=l8 sig_type=std_logic lab=A}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 780 200 0 0 {name=MLN W=12 L=0.5 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {lab_pin.sym} 760 200 0 0 {name=l9 sig_type=std_logic lab=Z}
-N 800 170 800 140 {lab=VDD}
-C {lab_pin.sym} 800 140 0 1 {name=l10 sig_type=std_logic lab=VDD}
-N 800 230 800 260 {lab=B}
-C {lab_pin.sym} 800 260 0 1 {name=l11 sig_type=std_logic lab=B}
-N 800 200 910 200 {lab=B}
-C {lab_pin.sym} 910 200 0 1 {name=l12 sig_type=std_logic lab=B}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1120 200 0 0 {name=MIB W=16 L=1 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {lab_pin.sym} 1100 200 0 0 {name=l13 sig_type=std_logic lab=NB}
-N 1140 170 1140 140 {lab=B}
-C {lab_pin.sym} 1140 140 0 1 {name=l14 sig_type=std_logic lab=B}
-N 1140 230 1140 260 {lab=VSS}
-C {lab_pin.sym} 1140 260 0 1 {name=l15 sig_type=std_logic lab=VSS}
-N 1140 200 1250 200 {lab=VSS}
-C {lab_pin.sym} 1250 200 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1460 200 0 0 {name=MON W=60 L=0.5 nf=1 mult=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {lab_pin.sym} 1440 200 0 0 {name=l17 sig_type=std_logic lab=A}
-N 1480 170 1480 140 {lab=VDD}
-C {lab_pin.sym} 1480 140 0 1 {name=l18 sig_type=std_logic lab=VDD}
-N 1480 230 1480 260 {lab=OUT}
-C {lab_pin.sym} 1480 260 0 1 {name=l19 sig_type=std_logic lab=OUT}
-N 1480 200 1590 200 {lab=OUT}
-C {lab_pin.sym} 1590 200 0 1 {name=l20 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 200 0 0 {name=MOP W=180 L=0.5 nf=1 mult=1 ad=52.2 as=52.2 pd=360.58 ps=360.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {lab_pin.sym} 1780 200 0 0 {name=l21 sig_type=std_logic lab=B}
-N 1820 170 1820 140 {lab=OUT}
-C {lab_pin.sym} 1820 140 0 1 {name=l22 sig_type=std_logic lab=OUT}
-N 1820 230 1820 260 {lab=VSS}
-C {lab_pin.sym} 1820 260 0 1 {name=l23 sig_type=std_logic lab=VSS}
-N 1820 200 1930 200 {lab=OUT}
-C {lab_pin.sym} 1930 200 0 1 {name=l24 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 460 0 0 {name=SA W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {lab_pin.sym} 80 460 0 0 {name=l25 sig_type=std_logic lab=PD}
-N 120 430 120 400 {lab=A}
-C {lab_pin.sym} 120 400 0 1 {name=l26 sig_type=std_logic lab=A}
-N 120 490 120 520 {lab=OUT}
-C {lab_pin.sym} 120 520 0 1 {name=l27 sig_type=std_logic lab=OUT}
-N 120 460 230 460 {lab=VSS}
-C {lab_pin.sym} 230 460 0 1 {name=l28 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 440 460 0 0 {name=SB W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {lab_pin.sym} 420 460 0 0 {name=l29 sig_type=std_logic lab=PDB}
-N 460 430 460 400 {lab=OUT}
-C {lab_pin.sym} 460 400 0 1 {name=l30 sig_type=std_logic lab=OUT}
-N 460 490 460 520 {lab=B}
-C {lab_pin.sym} 460 520 0 1 {name=l31 sig_type=std_logic lab=B}
-N 460 460 570 460 {lab=VDD}
-C {lab_pin.sym} 570 460 0 1 {name=l32 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 780 460 0 0 {name=SZ W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {lab_pin.sym} 760 460 0 0 {name=l33 sig_type=std_logic lab=PD}
-N 800 430 800 400 {lab=Z}
-C {lab_pin.sym} 800 400 0 1 {name=l34 sig_type=std_logic lab=Z}
-N 800 490 800 520 {lab=OUT}
-C {lab_pin.sym} 800 520 0 1 {name=l35 sig_type=std_logic lab=OUT}
-N 800 460 910 460 {lab=VSS}
-C {lab_pin.sym} 910 460 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {deep n-well under the isolated p-wells (R1), to substrate} 0 640 0 0 0.4 0.4 {layer=4}
-C {sky130_fd_pr/diode.sym} 100 760 0 0 {name=DDN model=model__parasitic__diode_ps2dn area=300 perim=80 spiceprefix=X}
-N 100 790 100 820 {lab=VSS}
-C {lab_pin.sym} 100 820 0 1 {name=l37 sig_type=std_logic lab=VSS}
-N 100 730 100 700 {lab=VDD}
-C {lab_pin.sym} 100 700 0 1 {name=l38 sig_type=std_logic lab=VDD}
+T {outbuf: translinear class-AB follower, Z -> OUT (Texor architecture, sections 2 and 3)
+Plain diamond follower: MLP lifts Z by a Vsg to A, MLN drops it by a Vgs to B; MON and MOP follow A and B to OUT.
+Loops: Vsg(MLP) + Vgs(MON) and Vgs(MLN) + Vsg(MOP) between Z and OUT set the output quiescent current by the ratio 7.5 on both sides.
+Quiescent at the operating point of the whole amplifier (tt_3v3_27 / ss_3v0_m40): output 398 / 174 uA, level shifters 57 + 69 / 31 + 27 uA.} -160 -640 0 0 0.35 0.35 {}
+C {iopin.sym} -160 -420 0 1 {name=p1 lab=VDD}
+C {iopin.sym} -160 420 0 1 {name=p2 lab=VSS}
+C {ipin.sym} -160 -200 0 0 {name=p3 lab=Z}
+C {opin.sym} 880 0 0 0 {name=p4 lab=OUT}
+C {ipin.sym} -400 -60 0 0 {name=p5 lab=NB}
+C {ipin.sym} -400 -20 0 0 {name=p6 lab=PB}
+C {ipin.sym} -400 20 0 0 {name=p7 lab=PD}
+C {ipin.sym} -400 60 0 0 {name=p8 lab=PDB}
+T {bias lines from the bias cell.
+NB is not used: the sink takes its
+bias from the reused p level-shift
+current (MBD); the port stays for
+the top's instance line.} -480 100 0 0 0.25 0.25 {}
+N -160 -420 120 -420 {lab=VDD}
+N 120 -420 150 -420 {lab=VDD}
+N 150 -420 720 -420 {lab=VDD}
+N 720 -420 1100 -420 {lab=VDD}
+N -160 420 120 420 {lab=VSS}
+N 120 420 150 420 {lab=VSS}
+N 150 420 280 420 {lab=VSS}
+N 280 420 310 420 {lab=VSS}
+N 310 420 420 420 {lab=VSS}
+N 420 420 450 420 {lab=VSS}
+N 450 420 720 420 {lab=VSS}
+N 720 420 1100 420 {lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 -320 0 0 {name=MIA W=44 L=1 nf=1 mult=1 ad=12.76 as=12.76 pd=88.58 ps=88.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+N 120 -420 120 -350 {lab=VDD}
+N 120 -320 150 -320 {lab=VDD}
+N 150 -320 150 -420 {lab=VDD}
+N 80 -320 50 -320 {lab=PB}
+C {lab_pin.sym} 50 -320 0 0 {name=l1 sig_type=std_logic lab=PB}
+T {MIA 44/1: p level-shift current from PB,
+52 uA tt (48/1 gave 4.2 mW with the revised
+ccii_yx: design notes, note 18); L = 1 um
+for output resistance. The same current
+runs on through MLP into MBD (reused).} -130 -390 0 0 0.2 0.2 {}
+N 120 -290 120 -260 {lab=A}
+N 120 -260 120 -230 {lab=A}
+C {lab_wire.sym} 120 -260 0 0 {name=l2 sig_type=std_logic lab=A}
+N 120 -260 580 -260 {lab=A}
+N 580 -260 680 -260 {lab=A}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 -200 0 0 {name=MLP W=107 L=0.5 nf=1 mult=1 ad=31.03 as=31.03 pd=214.58 ps=214.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+N 120 -200 150 -200 {lab=A}
+N 150 -200 150 -230 {lab=A}
+N 150 -230 120 -230 {lab=A}
+T {MLP 107/0.5: p follower Z -> A.
+W = MOP / 7.5 (translinear ratio).
+Own n-well at A (R1).} 230 -225 0 0 0.2 0.2 {}
+N -160 -200 0 -200 {lab=Z}
+N 0 -200 80 -200 {lab=Z}
+N 0 -200 0 -80 {lab=Z}
+N 0 -80 380 -80 {lab=Z}
+N 0 -80 0 -10 {lab=Z}
+N 120 -170 120 200 {lab=NS}
+N 120 200 120 260 {lab=NS}
+N 120 260 120 290 {lab=NS}
+C {lab_wire.sym} 120 200 0 0 {name=l3 sig_type=std_logic lab=NS}
+N 120 200 280 200 {lab=NS}
+N 280 200 380 200 {lab=NS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 320 0 0 {name=MBD W=75 L=0.5 nf=1 mult=1 ad=21.75 as=21.75 pd=150.58 ps=150.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+N 80 320 60 320 {lab=NS}
+N 60 320 60 260 {lab=NS}
+N 60 260 120 260 {lab=NS}
+N 120 350 120 420 {lab=VSS}
+N 120 320 150 320 {lab=VSS}
+N 150 320 150 420 {lab=VSS}
+T {MBD 75/0.5: the sink's diode, 3 : 4
+of MIB, carrying MLP's current; weak
+inversion, so MIB's Vdsat is ~42 mV
+at ss_3v0_m40.} -130 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -20 20 0 0 {name=SZ W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+N -40 20 -60 20 {lab=PD}
+C {lab_pin.sym} -60 20 0 0 {name=l4 sig_type=std_logic lab=PD}
+N 0 20 30 20 {lab=VSS}
+C {lab_pin.sym} 30 20 0 1 {name=l5 sig_type=std_logic lab=VSS}
+N 0 50 0 80 {lab=OUT}
+C {lab_pin.sym} 0 80 0 0 {name=l6 sig_type=std_logic lab=OUT}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 -80 0 0 {name=MLN W=20 L=0.5 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+N 420 -110 420 -140 {lab=VDD}
+C {lab_pin.sym} 420 -140 0 0 {name=l7 sig_type=std_logic lab=VDD}
+N 420 -80 450 -80 {lab=B}
+N 450 -80 450 -50 {lab=B}
+N 450 -50 420 -50 {lab=B}
+T {MLN 20/0.5: n follower Z -> B.
+W = MON / 7.5 (translinear ratio).
+Isolated p-well at B (R1).} 190 -65 0 0 0.2 0.2 {}
+N 420 -50 420 160 {lab=B}
+N 420 160 420 170 {lab=B}
+C {lab_wire.sym} 420 160 0 0 {name=l8 sig_type=std_logic lab=B}
+N 420 160 580 160 {lab=B}
+N 580 160 680 160 {lab=B}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 200 0 0 {name=MIB W=100 L=0.5 nf=1 mult=1 ad=29 as=29 pd=200.58 ps=200.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+N 420 230 420 420 {lab=VSS}
+N 420 200 450 200 {lab=VSS}
+N 450 200 450 420 {lab=VSS}
+T {MIB 100/0.5: sink under B, 69 uA tt,
+27 uA ss_3v0_m40. B falls to 0.10 V at
+VOUT = VREF - 0.25 V sinking 150 uA
+(ss_3v0_m40): weak inversion keeps it
+>= 57 mV out of triode (swing bench).} 480 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 260 320 0 0 {name=SN W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+N 280 200 280 290 {lab=NS}
+N 280 350 280 420 {lab=VSS}
+N 280 320 310 320 {lab=VSS}
+N 310 320 310 420 {lab=VSS}
+N 240 320 220 320 {lab=PD}
+C {lab_pin.sym} 220 320 0 0 {name=l9 sig_type=std_logic lab=PD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 -260 0 0 {name=MON W=150 L=0.5 nf=1 mult=1 ad=43.5 as=43.5 pd=300.58 ps=300.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+N 720 -420 720 -290 {lab=VDD}
+N 720 -260 750 -260 {lab=OUT}
+N 750 -260 750 -230 {lab=OUT}
+N 750 -230 720 -230 {lab=OUT}
+T {MON 150/0.5: n output. Width for gm:
+3.5 mS at ss_3v0_m40, so Rout with MOP
+is 136 ohm there (150 ohm budget).
+Isolated p-well at OUT (R1).} 830 -300 0 0 0.2 0.2 {}
+N 720 -230 720 -120 {lab=OUT}
+N 720 -120 720 0 {lab=OUT}
+N 720 0 720 40 {lab=OUT}
+N 720 40 720 130 {lab=OUT}
+N 720 0 880 0 {lab=OUT}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 160 0 0 {name=MOP W=800 L=0.5 nf=1 mult=1 ad=232 as=232 pd=1600.58 ps=1600.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+N 720 190 720 420 {lab=VSS}
+N 720 160 750 160 {lab=OUT}
+N 750 160 750 130 {lab=OUT}
+N 750 130 720 130 {lab=OUT}
+T {MOP 800/0.5: p output, as wide as B's
+headroom needs: Vsg 1.15 V at 280 uA
+(ss_3v0_m40, VOUT = VREF - 0.25 V)
+leaves B at 0.10 V for MIB. Own n-well
+at OUT (R1).} 830 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 -180 0 0 {name=SA W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+N 580 -260 580 -210 {lab=A}
+N 580 -150 580 -120 {lab=OUT}
+N 580 -120 720 -120 {lab=OUT}
+N 580 -180 610 -180 {lab=VSS}
+C {lab_pin.sym} 610 -180 0 1 {name=l10 sig_type=std_logic lab=VSS}
+N 540 -180 520 -180 {lab=PD}
+C {lab_pin.sym} 520 -180 0 0 {name=l11 sig_type=std_logic lab=PD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 80 0 0 {name=SB W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+N 580 110 580 160 {lab=B}
+N 580 50 580 40 {lab=OUT}
+N 580 40 720 40 {lab=OUT}
+N 580 80 610 80 {lab=VDD}
+C {lab_pin.sym} 610 80 0 1 {name=l12 sig_type=std_logic lab=VDD}
+N 540 80 520 80 {lab=PDB}
+C {lab_pin.sym} 520 80 0 0 {name=l13 sig_type=std_logic lab=PDB}
+T {Power-down (PD = 1): SA, SB and SZ park A, B and Z at OUT, so
+MLP, MLN, MON and MOP sit at Vgs = 0; SN holds NS at VSS and PB
+at VDD turns MIA off: no path from OUT to a rail. SA, SB, SZ, SN
+1/0.5: leakage only, no speed asked of them.} -130 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 1100 0 0 0 {name=DDN model=model__parasitic__diode_ps2dn area=550 perim=110 spiceprefix=X}
+N 1100 -420 1100 -30 {lab=VDD}
+N 1100 30 1100 420 {lab=VSS}
+T {DDN: deep n-well under the isolated
+p-wells of MLN and MON (R1), to the
+substrate: the kit's ps2dn diode. Area
+550 um2, perimeter 110 um: the two
+p-wells (337 um2) with the margin of
+the first cut (x 1.6).} 1130 40 0 0 0.2 0.2 {}
+T {Wire-load and well-junction estimates (issue 6, item 1), not devices: ideal capacitors by the project's estimate rule, at the tt operating point.
+Wire: 0.15 fF per um of route, 10 um per device terminal on the net (1.5 fF each, bulk ties not counted), to VSS; VDD, VSS and NB carry none.
+Wells: nf = ceil(W / 10 um) fingers of w = W / nf, well (w + 3) x (nf L + (nf + 1) 0.6 + 3) um; C = cj A / (1 + Vr/pb)^mj + cjsw P / (1 + Vr/php)^mjsw
+(isolated p-well to deep n-well at VDD: 0.3824 fF/um2, 0.340, 0.588 V, 0.374 fF/um, 0.234, 0.535 V; n-well to substrate: 0.090, 0.451, 0.535, 0.582, 0.243, 0.535).
+They go when the cell is drawn and extracted.} 1150 500 0 0 0.25 0.25 {}
+C {capa.sym} 1200 720 0 0 {name=Cp_b m=1 value=25.4f}
+N 1200 690 1200 670 {lab=B}
+C {lab_pin.sym} 1200 670 0 0 {name=l20 sig_type=std_logic lab=B}
+N 1200 750 1200 770 {lab=VDD}
+C {lab_pin.sym} 1200 770 0 0 {name=l21 sig_type=std_logic lab=VDD}
+T {B to VDD, 25.4 fF: MLN's p-well
+(W 20, nf 2: 75 um2, 38 um), Vr 2.64 V} 1290 690 0 0 0.2 0.2 {}
+C {capa.sym} 1200 880 0 0 {name=Cp_out m=1 value=81.2f}
+N 1200 850 1200 830 {lab=OUT}
+C {lab_pin.sym} 1200 830 0 0 {name=l22 sig_type=std_logic lab=OUT}
+N 1200 910 1200 930 {lab=VDD}
+C {lab_pin.sym} 1200 930 0 0 {name=l23 sig_type=std_logic lab=VDD}
+T {OUT to VDD, 81.2 fF: MON's p-well
+(W 150, nf 15: 261 um2, 66 um), Vr 1.65 V} 1290 850 0 0 0.2 0.2 {}
+C {capa.sym} 1200 1040 0 0 {name=Cn_a m=1 value=29.8f}
+N 1200 1010 1200 990 {lab=A}
+C {lab_pin.sym} 1200 990 0 0 {name=l24 sig_type=std_logic lab=A}
+N 1200 1070 1200 1090 {lab=VSS}
+C {lab_pin.sym} 1200 1090 0 0 {name=l25 sig_type=std_logic lab=VSS}
+T {A to VSS, 29.8 fF: MLP's n-well
+(W 107, nf 11: 200 um2, 57 um), Vr 2.53 V} 1290 1010 0 0 0.2 0.2 {}
+C {capa.sym} 1200 1200 0 0 {name=Cn_out m=1 value=143.3f}
+N 1200 1170 1200 1150 {lab=OUT}
+C {lab_pin.sym} 1200 1150 0 0 {name=l26 sig_type=std_logic lab=OUT}
+N 1200 1230 1200 1250 {lab=VSS}
+C {lab_pin.sym} 1200 1250 0 0 {name=l27 sig_type=std_logic lab=VSS}
+T {OUT to VSS, 143.3 fF: MOP's n-well
+(W 800, nf 80: 1191 um2, 209 um), Vr 1.65 V} 1290 1170 0 0 0.2 0.2 {}
+C {capa.sym} 1650 720 0 0 {name=Cw_a m=1 value=6f}
+N 1650 690 1650 670 {lab=A}
+C {lab_pin.sym} 1650 670 0 0 {name=l30 sig_type=std_logic lab=A}
+N 1650 750 1650 770 {lab=VSS}
+C {lab_pin.sym} 1650 770 0 0 {name=l31 sig_type=std_logic lab=VSS}
+T {A, 6 fF: 4 terminals
+(MIA d, MLP s, MON g, SA d)} 1740 690 0 0 0.2 0.2 {}
+C {capa.sym} 1650 880 0 0 {name=Cw_b m=1 value=6f}
+N 1650 850 1650 830 {lab=B}
+C {lab_pin.sym} 1650 830 0 0 {name=l32 sig_type=std_logic lab=B}
+N 1650 910 1650 930 {lab=VSS}
+C {lab_pin.sym} 1650 930 0 0 {name=l33 sig_type=std_logic lab=VSS}
+T {B, 6 fF: 4 terminals
+(MLN s, MIB d, MOP g, SB d)} 1740 850 0 0 0.2 0.2 {}
+C {capa.sym} 1650 1040 0 0 {name=Cw_ns m=1 value=7.5f}
+N 1650 1010 1650 990 {lab=NS}
+C {lab_pin.sym} 1650 990 0 0 {name=l34 sig_type=std_logic lab=NS}
+N 1650 1070 1650 1090 {lab=VSS}
+C {lab_pin.sym} 1650 1090 0 0 {name=l35 sig_type=std_logic lab=VSS}
+T {NS, 7.5 fF: 5 terminals
+(MLP d, MBD d and g, MIB g, SN d)} 1740 1010 0 0 0.2 0.2 {}
+C {capa.sym} 1650 1200 0 0 {name=Cw_out m=1 value=7.5f}
+N 1650 1170 1650 1150 {lab=OUT}
+C {lab_pin.sym} 1650 1150 0 0 {name=l36 sig_type=std_logic lab=OUT}
+N 1650 1230 1650 1250 {lab=VSS}
+C {lab_pin.sym} 1650 1250 0 0 {name=l37 sig_type=std_logic lab=VSS}
+T {OUT, 7.5 fF: 5 terminals
+(MON s, MOP s, SA s, SB s, SZ s)} 1740 1170 0 0 0.2 0.2 {}
+C {capa.sym} 2050 720 0 0 {name=Cw_z m=1 value=4.5f}
+N 2050 690 2050 670 {lab=Z}
+C {lab_pin.sym} 2050 670 0 0 {name=l40 sig_type=std_logic lab=Z}
+N 2050 750 2050 770 {lab=VSS}
+C {lab_pin.sym} 2050 770 0 0 {name=l41 sig_type=std_logic lab=VSS}
+T {Z, 4.5 fF: 3 terminals
+(MLP g, MLN g, SZ d)} 2140 690 0 0 0.2 0.2 {}
+C {capa.sym} 2050 880 0 0 {name=Cw_pb m=1 value=1.5f}
+N 2050 850 2050 830 {lab=PB}
+C {lab_pin.sym} 2050 830 0 0 {name=l42 sig_type=std_logic lab=PB}
+N 2050 910 2050 930 {lab=VSS}
+C {lab_pin.sym} 2050 930 0 0 {name=l43 sig_type=std_logic lab=VSS}
+T {PB, 1.5 fF: 1 terminal
+(MIA g)} 2140 850 0 0 0.2 0.2 {}
+C {capa.sym} 2050 1040 0 0 {name=Cw_pd m=1 value=4.5f}
+N 2050 1010 2050 990 {lab=PD}
+C {lab_pin.sym} 2050 990 0 0 {name=l44 sig_type=std_logic lab=PD}
+N 2050 1070 2050 1090 {lab=VSS}
+C {lab_pin.sym} 2050 1090 0 0 {name=l45 sig_type=std_logic lab=VSS}
+T {PD, 4.5 fF: 3 terminals
+(SA g, SZ g, SN g)} 2140 1010 0 0 0.2 0.2 {}
+C {capa.sym} 2050 1200 0 0 {name=Cw_pdb m=1 value=1.5f}
+N 2050 1170 2050 1150 {lab=PDB}
+C {lab_pin.sym} 2050 1150 0 0 {name=l46 sig_type=std_logic lab=PDB}
+N 2050 1230 2050 1250 {lab=VSS}
+C {lab_pin.sym} 2050 1250 0 0 {name=l47 sig_type=std_logic lab=VSS}
+T {PDB, 1.5 fF: 1 terminal
+(SB g)} 2140 1170 0 0 0.2 0.2 {}

@@ -85,3 +85,52 @@ that showed them; "dev bench" means a short deck of the moment run through
     (zmirror bench), but the ac bench showed 4.8 dB of peaking at tt and 8.4 dB
     at ff_3v6_85 (dev configuration, all corners). Cause: the larger gate
     capacitance on GP/GN slows the sensors' own loops. Kept the original widths.
+
+## Parasitics and the shunt loop (issue 6)
+
+Runs below: `signoff sim` on dev configurations of the cells at the stated
+step, all five corners unless one is named, 2026-12-24 and 25. "Estimates"
+means the rule of doc/estimates.md in every cell and the inter-cell routes in
+design/texor.spice; "extracted" means ccii_yx and ccii_z from layout/core.tcl.
+
+15. **With its estimated loads the first cut's shunt loop had 15 to 19 deg of
+    phase margin.** The new in-amplifier bench (`shuntpm`: Blackman's formula
+    at X with the real sensors at DRP and DRN) gave 14.8 to 19.0 deg at +2 and
+    34.2 to 39.2 deg at +4, crossing at 340 to 480 MHz; the stress bench (twice
+    the estimated capacitance at X, DRP and DRN) gave 11.2 % overshoot at
+    ff_3v6_m40, gain +2 (3.3 to 11.2 % over the corners). With the rule's
+    estimates X still settled late after the step (under 0.02 mV peak to peak);
+    the sustained ringing of the review's cases (R12: larger well capacitors and
+    50 fF at DRP and DRN) did not appear with these values, and the review's tt
+    case (100 fF at X, 50 fF at DRP and DRN) gave 6.7 % overshoot. Cause: at the
+    crossover the like pair's mirror pole (D1, about 400 MHz with two W = 80 um
+    gates), the tail node T (its isolated p-well and the pair's source
+    capacitance), the level shifters' nodes A and B (1.3 to 1.7 GHz) and X add
+    65 to 75 deg. Fix: note 17.
+16. **A capacitor on G alone traded the shunt loop's margin for the CFOA's.**
+    0.2 pF on G gave 46.7 and 47.4 deg at ff_3v6_m40, but the step overshoot
+    there rose from 6.6 % to 16.2 % (+2) and 18.1 % (+4), with 0.5 pF to 17 and
+    22 %. Cause: a lower crossover makes Zx inductive, L = Rx_open / w_u (about
+    0.5 uH at 170 MHz), and Rf + (1 + Rf/Rg) sL in the CFOA's feedback puts a
+    pole near 300 MHz into its loop. Adding the tail capacitor of note 17 alone
+    left the gain +2 margin at 24 deg; faster level shifters alone (x 1.5
+    current) at 18 deg with the crossover rising to 530 MHz.
+17. **Fix: hold the tail at high frequency, a small G capacitor, faster
+    shifters.** A 15 x 15 um MIM from the tail T to VSS (0.46 pF): above about
+    100 MHz T is held, M2 alone drives G with the pair's whole gm, and the
+    mirror's pole leaves the loop (+9 deg at ff_3v6_m40 alone); a MIM on G sets
+    the crossover near 200 to 340 MHz; the level shifters' sources 1.5 times
+    wider (XMIA W 48 -> 72, XMIB 16 -> 24 um), which through the translinear
+    loop also raises the X devices' quiescent from 72 to 111 uA at tt and so
+    lowers Rx_open and Zx's inductance. A grid over tail width (28, 40 um),
+    shifter current (x1, x1.5, x2) and G capacitance (0, 50, 100 fF) at
+    ff_3v6_m40 chose it: x2 shifters gave the best damping (0.7 % overshoot)
+    but 4.12 mW at tt; a smaller tail lost damping (8.5 to 13 %); a larger T
+    capacitor (0.66, 0.97 pF) gave more margin (55 to 58 deg) and more CFOA
+    overshoot (5.5, 7.4 %). With estimates and G at 53 fF (schematic): margin
+    52.3 to 58.6 deg (+2), 58.7 to 65.8 deg (+4); stress overshoot at most
+    5.9 %, X settled; step overshoot at most 3.8 % and 4.5 %; bw2 92.6 to
+    246 MHz; bw_ratio at least 0.868; 3.68 mW at tt (before outbuf's change).
+    Cost: |Zx| at 100 MHz 168 ohm and 233 nH at ss_3v0_m40, over the
+    architecture's 120 ohm and 150 nH (own rows zx_100mhz, zx_inductance):
+    the revised architecture lets stability win there.
