@@ -12,11 +12,13 @@ Texor: X impedance and shunt loop of ccii_yx, outbuf sweep (Texor design review,
 * ground by 1 uF (CG, 1 aF in the closed runs). loop_dc_db = |T| at 1 kHz,
 * loop_ugf_mhz where |T| falls through 1, loop_pm_deg = 180 + phase of T there;
 * suffix 2 for RX = 1 kohm, 4 for 500 ohm.
+* Each run drives one source only (the others' AC set to 0), so that the two
+* blocks do not couple through the shared bias lines.
 * outbuf: Zin at VREF, OUT loaded by 2 pF || 5 kohm to VREF. ob_bw_mhz: -3 dB of
 * OUT/Zin relative to 1 kHz; ob_rout_ohm: |V(OUT)| at 1 kHz for 1 A pushed into
 * OUT with Zin at AC ground, the 5 kohm taken out.
 .include design/texor.spice
-.param rx=1k cg=1e-18 azin=1 aout=0
+.param rx=1k cg=1e-18 ax=1 azin=0 aout=0
 
 VDD   vdd  0 {vdd}
 VREF  vref 0 {vdd/2}
@@ -28,7 +30,7 @@ VDRP  drp  0 {vdd-0.35}
 VDRN  drn  0 0.35
 RY    vref y 50
 RX    x    vref {rx}
-IX    0    x DC 0 AC 1
+IX    0    x DC 0 AC {ax}
 CG    xyx.g 0 {cg}
 * outbuf
 xob   vdd 0 zin out nb pb pd pdb outbuf
@@ -43,12 +45,14 @@ save x out zin vref
 * runs: 1 closed 1k, 2 open 1k, 3 closed 500, 4 open 500, 5 outbuf OUT/Zin, 6 outbuf Rout
 set rxv = ( 1k 1k 500 500 1k 1k )
 set cgv = ( 1e-18 1u 1e-18 1u 1e-18 1e-18 )
-set azv = ( 1 1 1 1 1 0 )
+set axv = ( 1 1 1 1 0 0 )
+set azv = ( 0 0 0 0 1 0 )
 set aov = ( 0 0 0 0 0 1 )
 let k = 1
 foreach r 1 2 3 4 5 6
   alterparam rx = $rxv[$r]
   alterparam cg = $cgv[$r]
+  alterparam ax = $axv[$r]
   alterparam azin = $azv[$r]
   alterparam aout = $aov[$r]
   reset

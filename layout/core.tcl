@@ -78,7 +78,7 @@ set mims {
   {cell    name  W    L    top  bot}
   {ccii_yx XCT   15   15   T    VSS}
   {ccii_yx XCC   3.5  3.5  G    VSS}
-  {ccii_z  XCZ   22.5 22.5 Z    VSS}
+  {ccii_z  XCZ   23   23   Z    VSS}
 }
 
 # Ports, in the order of each schematic's .subckt line.

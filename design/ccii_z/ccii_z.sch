@@ -34,7 +34,7 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 280 620 0 0 {name=MPD W=36 L=1 nf=1 mult=1 a
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 280 760 0 0 {name=MPDC W=36 L=1 nf=1 mult=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1280 1060 0 0 {name=MZN W=20 L=0.5 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1320 900 0 1 {name=MZNC W=27 L=1 nf=1 mult=1 ad=7.83 as=7.83 pd=54.58 ps=54.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 650 0 0 {name=CZ model=cap_mim_m3_1 W=22.5 L=22.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 650 0 0 {name=CZ model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 680 120 0 0 {name=SGP W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 940 900 0 0 {name=SGN W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 N 160 0 1300 0 {lab=VDD}
@@ -188,11 +188,12 @@ N 1460 680 1460 1160 {lab=VSS}
 T {CZ: Z capacitance: with Rf it sets the
 CFOA bandwidth (design notes, note 2:
 without it the first cut rang). The kit's
-MIM capacitor (R14), 22.5 x 22.5 um at
-2 fF/um^2 = 1.03 pF: 15 % over the MOS
+MIM capacitor (R14), 23 x 23 um at
+2 fF/um^2 = 1.07 pF: 19 % over the MOS
 capacitor it replaced, for the CFOA's
-damping with the drawn core (design notes,
-note 18). Top plate (c0) on Z;
+damping with the drawn core and at the
+crossings (design notes, notes 18, 19).
+Top plate (c0) on Z;
 bottom plate on the quiet side (VSS):
 the bottom plate carries the larger
 parasitic to substrate} 1500 700 0 0 0.25 0.25 {layer=4}
