@@ -1,4 +1,4 @@
-# Texor: make typ | corners [CORNER=name] | netlist | test | core | core-png
+# Texor: make typ | corners [CORNER=name] | netlist | test | core | core-png | crossings
 # Benches run through signoff sim, one ngspice thread a run, at most nproc at once.
 # signoff sim's verdict is in its output; the table fails on a missing figure.
 # core: draws the core (ccii_yx, ccii_z) with layout/core.tcl into build/layout, then
@@ -9,7 +9,7 @@ CORNER  ?= tt_3v3_27,ss_3v0_m40,ss_3v0_85,ff_3v6_m40,ff_3v6_85
 BENCHES := ac step thd wake ramp pdown power offset swing zx gainsw zmirror bias shuntpm stress
 SIM      = signoff sim $(CONFIG) -j $(shell nproc)
 
-.PHONY: typ corners netlist test core core-layout core-png
+.PHONY: typ corners netlist test core core-layout core-png crossings
 
 # every bench at typical, nominal (no mismatch), and one table
 typ: core-layout
@@ -47,3 +47,11 @@ core: core-layout
 
 core-png: core-layout
 	klayout -b -r scripts/layout_png.py -rd gds=build/layout/core_view.gds -rd png=doc/core_layout.png
+
+# the crossings (issue 6, item 6), once and outside CI: each block's short benches
+# at slow-cold-high, fast-hot-low and passives against transistors; doc/crossings.md
+# records what ran. The wake bench is left out: its alive guard knows the design
+# current only at the locked corners.
+CROSS_BENCHES := ac step thd swing zx gainsw zmirror bias shuntpm stress pdown power
+crossings: core-layout
+	-signoff sim signoff/crossings.toml $(CROSS_BENCHES) --samples 0 -j $(shell nproc) --out build/signoff/crossings

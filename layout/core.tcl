@@ -32,7 +32,7 @@
 # a device added needs its line here and its fingers in a row of the floorplan.
 # Fingers are about 10 um wide; XMFP/XMZP use 5 um so that 6 units each make a
 # common centroid; XMZPC's 82 um is 8 x 10.25; XMIA's 60 um is 8 x 7.5 and XMIB's
-# 20 um 4 x 5; XM3T, the 0.8 um systematic-offset trim in parallel with XM3, is one
+# 20 um 4 x 5; XM3T, the 2 / 2.5 um systematic-offset trim in parallel with XM3, is one
 # finger at the end of the cascodes' row.
 # ---------------------------------------------------------------------------
 set sizes {
@@ -44,7 +44,7 @@ set sizes {
   {ccii_yx XM4   p    80    1    8   10     E2   D1   VDD  VDD}
   {ccii_yx XM3C  p    60    1    6   10     D1   PC   E1   VDD}
   {ccii_yx XM4C  p    60    1    6   10     G    PC   E2   VDD}
-  {ccii_yx XM3T  p    0.8  1    1   0.8    E1   D1   VDD  VDD}
+  {ccii_yx XM3T  p    2    2.5  1   2      E1   D1   VDD  VDD}
   {ccii_yx XMIA  p    60    1    8   7.5    A    PB   VDD  VDD}
   {ccii_yx XMLP  p    36    0.5  4   9      VSS  G    A    A}
   {ccii_yx XMLN  n    12    0.5  2   6      VDD  G    B    B}

@@ -2,7 +2,8 @@
 #
 #   tclsh scripts/table.tcl RUNDIR [MCDIR]
 #
-# RUNDIR is a `signoff sim --out` folder: RUNDIR/spec/BENCH/CORNER/run.log.
+# RUNDIR is a `signoff sim --out` folder: RUNDIR/spec/BENCH/CORNER/run.log (and
+# post.log, where a post script prints more figures).
 # MCDIR, if given, holds the mismatch runs of the offset bench
 # (MCDIR/spec/offset/CORNER_sample_N/run.log); their rms offset is added.
 # A figure is a line "name = number" that a deck echoes (a measure's own line
@@ -37,6 +38,10 @@ set rows {
     pdown  idd_z_lo_ua    "powered down from Z at VSS (uA)"
     pdown  z_hi_v         "Z after 50 us, from VDD (V)"
     pdown  z_lo_v         "Z after 50 us, from VSS (V)"
+    wake   wake_n_hi_ns   "wake-up from DRP, DRN, D1, T, PD1 at VDD (ns)"
+    wake   wake_n_lo_ns   "wake-up from DRP, DRN, D1, T, PD1 at VSS (ns)"
+    pdown  idd_n_hi_ua    "powered down from those nodes at VDD (uA)"
+    pdown  idd_n_lo_ua    "powered down from those nodes at VSS (uA)"
     swing  min_margin_mv  "least Vds - Vdsat, signal path (mV)"
     zx     zx_dc_ohm      "|Zx| at 1 kHz (ohm)"
     zx     zx_10_ohm      "|Zx| at 10 MHz (ohm)"
@@ -57,6 +62,16 @@ set rows {
     zmirror alpha_p       "Z mirror current gain, p side"
     zmirror alpha_n       "Z mirror current gain, n side"
     zmirror iz_q_ua       "Z current at the quiescent point (uA)"
+    shuntpm loop_dc_db2   "in-amplifier shunt loop DC gain, +2 (dB)"
+    shuntpm loop_ugf_mhz2 "in-amplifier shunt loop crossover, +2 (MHz)"
+    shuntpm loop_pm_deg2  "in-amplifier shunt loop phase margin, +2 (deg)"
+    shuntpm loop_dc_db4   "in-amplifier shunt loop DC gain, +4 (dB)"
+    shuntpm loop_ugf_mhz4 "in-amplifier shunt loop crossover, +4 (MHz)"
+    shuntpm loop_pm_deg4  "in-amplifier shunt loop phase margin, +4 (deg)"
+    stress overshoot_pct2 "stress: overshoot, +2 (%)"
+    stress overshoot_pct4 "stress: overshoot, +4 (%)"
+    stress x_pp_mv2       "stress: X late peak-to-peak, +2 (mV)"
+    stress x_pp_mv4       "stress: X late peak-to-peak, +4 (mV)"
 }
 
 proc figures {log} {
@@ -140,11 +155,12 @@ lappend table [concat [list figure limit] $corners]
 proc fig_of {bench corner} {
     global rundir cache
     if {![info exists cache($bench,$corner)]} {
-        set log $rundir/spec/$bench/$corner/run.log
-        if {[file exists $log]} {
-            set cache($bench,$corner) [figures $log]
-        } else {
-            set cache($bench,$corner) ""
+        # a deck's figures are in run.log, a post script's in post.log
+        set cache($bench,$corner) ""
+        foreach log [list $rundir/spec/$bench/$corner/run.log $rundir/spec/$bench/$corner/post.log] {
+            if {[file exists $log]} {
+                set cache($bench,$corner) [dict merge $cache($bench,$corner) [figures $log]]
+            }
         }
     }
     return $cache($bench,$corner)
@@ -252,7 +268,7 @@ foreach row $table {
 
 # the least-margin device, as the swing bench names it
 foreach c $corners {
-    set log $rundir/spec/swing/$c/run.log
+    set log $rundir/spec/swing/$c/post.log
     if {[file exists $log]} {
         set f [open $log]
         foreach line [split [read $f] \n] {

@@ -222,14 +222,16 @@ plate VSS): sets the shunt
 loop's crossover at 200 to
 280 MHz, below the poles of
 A, B and X (notes 17, 18)} 850 120 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 190 0 1 {name=M3T W=0.8 L=1 nf=1 mult=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 190 0 1 {name=M3T W=2 L=2.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 N 440 190 500 190 {lab=D1}
 N 400 220 300 220 {lab=E1}
 N 400 160 400 140 {lab=VDD}
 C {lab_pin.sym} 400 140 0 1 {name=l33 sig_type=std_logic lab=VDD}
 N 400 190 380 190 {lab=VDD}
 C {lab_pin.sym} 380 190 0 0 {name=l34 sig_type=std_logic lab=VDD}
-T {M3T: 0.8 / 1 in parallel with M3 (1 %):
+T {M3T: 2 / 2.5 in parallel with M3 (1 %):
 nulls the unlike term at tt, the pair's
 drains sitting at D1 and G (architecture,
-section 3: systematic offset; note 18)} 820 40 0 0 0.25 0.25 {layer=4}
+section 3: systematic offset; note 18).
+L = 2.5 um: at 0.8 / 1 its narrow channel
+left it 13 mV from triode (note 26)} 820 40 0 0 0.25 0.25 {layer=4}

@@ -134,3 +134,69 @@ design/texor.spice; "extracted" means ccii_yx and ccii_z from layout/core.tcl.
     Cost: |Zx| at 100 MHz 168 ohm and 233 nH at ss_3v0_m40, over the
     architecture's 120 ohm and 150 nH (own rows zx_100mhz, zx_inductance):
     the revised architecture lets stability win there.
+18. **Power 4.20 mW at tt and offset 105 mV^2 at ff_3v6_85 once note 17 met
+    the new outbuf (note 24) and the drawn core** (`signoff sim` on
+    texor.toml with the extracted core, all corners, 30 mismatch samples).
+    Causes: the two current raises added up (ccii_yx +0.13 mA, outbuf
+    +0.17 mA: 1.274 mA in all); and the level shifters' raise moved the Y-to-X
+    follower's systematic offset from 1.8 to 4.7 mV at ff_3v6_85 (nominal
+    offset bench; 2.2 mV at tt): with G further from the mirror's diode node
+    D1, the like pair's currents part. Trimming the Z cascodes for equal
+    sensor and copy drain voltages did not move it, nor did the pair at
+    L = 3 um. Fix: shifters at 1.25x (XMIA W 60, XMIB W 20 um; X quiescent
+    92 uA), outbuf's XMIA 48 -> 44 um, XCC 27 fF (G's drawn wiring adds
+    21 fF of its own), Cz 0.90 -> 1.07 pF to keep the damping with less current
+    (and note 19), and XM3T, 0.8 um in parallel with XM3 (1 %), which nulls
+    the unlike term at tt as the architecture's offset budget plans (the
+    mirror's common centroid cannot take a finger of another width). Result
+    with the drawn core (doc/crossings.md and README, 2026-12-25): 3.84 mW at
+    tt, offset mean square 24.7 to 37.7 mV^2 (6.1 mV rms at worst), in-amplifier
+    margin 51.9 to 58.6 deg (+2), 57.2 to 64.2 deg (+4).
+19. **A crossing missed the stress row: ss devices with low resistors and
+    capacitors** (signoff/crossings.toml, corner ss_3v0_m40_rclow, with Cz at
+    22.5 um): stress overshoot at +4 10.02 %, step 9.93 %. Cause: the low MIM
+    corner shrinks Cz by 11.5 % while the slow devices slow the output
+    follower and the sensors, so the CFOA crosses nearer their poles. Fix: Cz
+    23 x 23 um (1.07 pF): 8.1 % there, at the cost of bw2 at ss_3v0_85
+    (87 -> 79 MHz against 60).
+20. **The first core drawing broke nwell.8** (KLayout deck): high-voltage
+    n-wells 1.5 um apart against 2.0 um. Fix: 2.2 um between them in
+    layout/core.tcl.
+21. **Guard rings broke hvi.1**: the kit's 0.17 um guard-ring tap gets a
+    0.54 um thick-oxide marker where no device is near, under the 0.6 um
+    rule. Fix: the script widens the tap diffusion to 0.33 um and grows the
+    n-well with it.
+22. **The extraction gives the isolated wells about a third to a half of the
+    kit's junction capacitance** (issue 6, item 11; design review R13).
+    Magic charges 0.12 fF/um^2 of well area with no sidewall term. Drawn
+    wells (read from the layout's GDS) and the kit's cj/cjsw at the tt bias:
+    T 371 um^2, 81 um: 44.5 fF extracted against 98.8 fF (45 %); B 52 um^2,
+    30 um: 6.3 against 18.6 fF (34 %); X's p-well 61 um^2, 32 um: 7.3 against
+    23.3 fF (31 %); X's n-well (XMXP) 101 um^2, 42 um: 12.1 against 22.0 fF
+    (55 %). Short by 54 fF at T, 12 fF at B and 26 fF at X. The stress bench
+    adds 153 fF at X, six times X's shortfall; T carries the 0.46 pF MIM, so
+    its shortfall is 12 %. A dev run of the extracted core with the three
+    shortfalls added (54, 12, 26 fF) gave 51.2 and 52.5 deg (+2) at ff_3v6_85
+    and ff_3v6_m40 and stress overshoot at most 3.2 %: the rows hold with
+    the kit's value.
+23. **The zx bench's two blocks coupled through the bias lines**: its 1 A
+    drive into X stayed on in the output-follower runs, and the follower's
+    input drive in the Zx runs, so ob_bw_mhz read 13 to 25 MHz at some
+    corners and over 900 MHz at others. Fix: each run drives one source.
+24. **Output follower (outbuf) against Rout 150 ohm and the swing margin.**
+    The n sink under the p output's gate ran in triode at the swing's edge at
+    ss_3v0_m40 (B 0.02 V above VSS, the p device's threshold 1.13 V at
+    280 uA). Fix: the p output at W = 800 um lifts B to 0.10 V; the sink
+    (W = 100, L = 0.5 um) runs in weak inversion from its own diode (MBD,
+    75 um) that carries the p level shifter's current, with SN holding its
+    gate in power-down; level shifters 7.5 times smaller than the outputs.
+    On the way: B's pole fell to 102 MHz with a 200 um sink (8.3 and 12.1 %
+    overshoot at ss_3v0_m40), fixed by the 100 um sink and more sink current;
+    at L = 0.5 the weak-inversion copy ratio grew with drain voltage (4.10 mW
+    at tt), fixed by the 75:100 diode ratio; pfet_g5v0d10v5 at W = 1080 um,
+    nf = 1 has no model bin ("could not find a valid modelname").
+25. **The swing bench could not read the drawn cells**: it probed devices
+    by name (@m.xdut.xyx.xmxn...), which the extraction replaces by its
+    fingers. Fix: `show` prints every MOS at each operating point and
+    benches/swing_post.tcl takes every conducting device of ccii_yx, ccii_z
+    and outbuf by its instance path.
