@@ -10,7 +10,7 @@
 # is padded and is not read). A figure missing from a run is printed as
 # MISSING, and the script then exits 1 and names it with the run's log.
 
-set corners_known {tt_3v3_27 ss_3v0_m40 ss_3v0_85 ff_3v6_m40 ff_3v6_85}
+set corners_known {tt_3v3_27 ss_3v0_m40 ss_3v0_85 ff_3v6_m40 ff_3v6_85 ss_3v6_m40 ff_3v0_85 ss_3v0_m40_rclow ff_3v6_85_rchigh}
 
 # bench figure label: the row benches first, then the review benches
 set rows {

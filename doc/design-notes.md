@@ -200,3 +200,17 @@ design/texor.spice; "extracted" means ccii_yx and ccii_z from layout/core.tcl.
     fingers. Fix: `show` prints every MOS at each operating point and
     benches/swing_post.tcl takes every conducting device of ccii_yx, ccii_z
     and outbuf by its instance path.
+26. **The swing row (50 mV of headroom everywhere on the signal path) stays
+    short: 24 mV at ss_3v0_m40.** Three attempts (`signoff sim` of the swing
+    bench with the extracted core, 2026-12-25): (1) outbuf's sink redesigned
+    (note 24): outbuf's own devices went from -115 mV to 57 mV or more, and the
+    row's least margin moved into ccii_yx and ccii_z; (2) the offset trim
+    XM3T at 0.8 / 1 um sat 13 mV from triode at ff_3v6_m40 (its narrow
+    channel), so it became 2 / 2.5 um (same W/L): 91 mV there, and the
+    trimmed offset is better centred (-0.5 to 1.2 mV nominal); (3) ccii_yx's
+    B sink XMIB at L = 0.5 um (W = 10 um): 52 mV at ss_3v0_85 but 26 mV at
+    ss_3v0_m40, and the short sink copies NB's L = 1 um reference at a higher
+    ratio, so the supply rose to 4.0 mW at tt (4.7 mW at W = 20): rejected.
+    What is left: XMIB sits under B = X - Vsg(XMXP), and at -40 C with slow
+    devices XMXP's threshold leaves it 24 mV at X = VREF - 0.15 V. Listed in
+    signoff/pending with these figures.

@@ -1,0 +1,60 @@
+# Texor: the crossings
+
+Issue 6, item 6: each block's short benches once at corners that cross the
+locked ones, outside CI, before the corners count as closed. Configuration:
+`signoff/crossings.toml` (its own four corners, the cells and benches of
+signoff/texor.toml, ccii_yx and ccii_z extracted from layout/core.tcl).
+
+Run: `make crossings` (`signoff sim signoff/crossings.toml ac step thd swing zx
+gainsw zmirror bias shuntpm stress pdown power --samples 0`), 2026-12-25, on the
+design of this issue's last commit; the table below is
+`tclsh scripts/table.tcl build/signoff/crossings`, shortened.
+
+| corner | devices | VDD | temp | R, C |
+|---|---|---|---|---|
+| ss_3v6_m40 | ss | 3.6 V | -40 C | high |
+| ff_3v0_85 | ff | 3.0 V | 85 C | low |
+| ss_3v0_m40_rclow | ss | 3.0 V | -40 C | low (passives against transistors) |
+| ff_3v6_85_rchigh | ff | 3.6 V | 85 C | high (passives against transistors) |
+
+| figure (bench) | limit | ss_3v6_m40 | ff_3v0_85 | ss_3v0_m40_rclow | ff_3v6_85_rchigh |
+|---|---|---|---|---|---|
+| bw2, MHz (ac) | >= 60 | 101 | 172 | 196.5 | 73.0 |
+| bw_ratio (ac) | >= 0.7 (0.85) | 1.018 | 0.912 | 0.889 | 1.088 |
+| gain +2 / +4 at 100 kHz (ac) | 2, 4 +-2 % | 1.994 / 4.019 | 1.983 / 3.939 | 1.992 / 3.940 | 1.991 / 4.018 |
+| overshoot +2 / +4, % (step) | < 10 | 0.06 / 0.14 | 0.04 / 1.69 | 3.71 / 8.04 | 0.02 / 0.05 |
+| THD, dBc (thd) | <= -40 (-46) | -63.8 | -56.1 | -55.8 | -59.9 |
+| stress overshoot +2 / +4, % (stress) | < 10 | 0.06 / 0.14 | 0.04 / 1.61 | 4.63 / 8.05 | 0.02 / 0.05 |
+| X late p-p, mV (stress) | <= 1 | < 0.001 | < 0.001 | < 0.001 | < 0.001 |
+| in-amplifier margin +2 / +4, deg (shuntpm) | >= 45 | 56.3 / 61.9 | 52.7 / 58.0 | 58.5 / 62.5 | 53.0 / 58.9 |
+| zx-bench margin +2 / +4, deg; DC gain +2, dB (zx) | 60; 40 | 57.5 / 61.6; 49.8 | 53.2 / 58.2; 44.0 | 56.5 / 61.5; 48.7 | 56.1 / 61.3; 45.2 |
+| outbuf Rout, ohm (zx) | <= 150 | 119.7 | 70.7 | 93.3 | 92.3 |
+| Z mirror alpha p / n (zmirror) | | 0.847 / 0.875 | 0.972 / 0.958 | 0.939 / 0.924 | 0.955 / 0.923 |
+| least headroom, mV (swing) | >= 50 | 34.6 | -15.2 | -44.8 | 127.9 |
+| GAIN4 edge settling, ns (gainsw) | <= 100 | 7.9 | 7.3 | 7.2 | 6.8 |
+| bias lines NB / NC settled, ns (bias) | | 66 / 103 | 78 / 104 | 62 / 90 | 90 / 127 |
+| enabled supply, mA (power) | | 0.687 | 1.866 | 1.027 | 1.213 |
+| powered down, uA (pdown) | <= 2 | 0.0005 | 0.0062 | 0.0004 | 0.0072 |
+
+What the crossings showed:
+
+- Every block works at all four: the bias starts and its injector turns off
+  (injector current under 1e-7 uA), the gain switch settles, the output
+  follower and the sensors hold their operating points, powered-down current
+  stays in the nA.
+- ss_3v0_m40_rclow (slow devices, low R and C) is the hardest: the small MIM
+  Cz speeds the CFOA while the follower and sensors are slow. With Cz at
+  22.5 um it missed the stress row at +4 (10.02 %); it was mended (design
+  notes, note 19: Cz 23 um) and the case is kept as rows in
+  signoff/crossings.toml (crossing_overshoot, crossing_overshoot4,
+  crossing_stress2, crossing_stress4, all met above: at most 8.05 %).
+- The swing row misses at three crossings (34.6, -15.2 and -44.8 mV): at
+  ff_3v0_85 and ss_3v0_m40_rclow in ccii_yx's B sink (XMIB) at
+  X = VREF - 0.15 V, as at ss_3v0_m40 among the locked corners. It stands in
+  signoff/pending under texor:spec:swing_margin with these figures (note 26).
+  THD there is -55.8 to -56.1 dBc.
+
+Not run here: wake, ramp and offset. Their alive guard compares the supply
+current with benches/design_idd.inc, which knows the design current only at the
+locked corners' (VDD, temperature) pairs, so at these corners it withholds
+their figures by design.
