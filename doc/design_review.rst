@@ -1,13 +1,177 @@
-Texor: second review of the plan
-================================
+Texor design review table
+=========================
 
-Cases found by reading the plan and the specification (filed as an issue), each
-entered here once a run showed that it held for the plan, in the project's own
-words. The status of every finding, with its bench and figures, is kept in the
-Texor review table (docs).
+The one review table of the project: every finding of the Texor design review
+(R1 to R11 on the plan, R12 to R17 on the first cut) and of the second review
+of the plan (case 1), each with its failing case, severity, fix (or the reason
+for none), the bench, row or run that tests it, and where it stands. The
+review gave severities for R12 to R17; for R1 to R11 the column gives the
+project's own reading.
 
-Case 1: Z floats in power-down
-------------------------------
+Figures: `make corners` on 2026-12-25 (signoff sim, ngspice 45), ccii_yx and
+ccii_z extracted from layout/core.tcl, the other cells as schematics with
+their estimates; offset from its 30-sample run; crossings from `make
+crossings` (doc/crossings.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 8 22 22 22
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+     - status
+   * - R1
+     - Body effect starves the mid-rail n followers: at ss_3v0_m40 the X-stage and outbuf n outputs (body at VSS) need 2.9 to 3.2 V of gate
+     - serious (the project's reading: locked rows fail at ss_3v0_m40)
+     - every n device of the translinear loops and the like pair in an isolated p-well, body at its source; p devices in their own n-wells
+     - rows bw_gain2, thd, overshoot at every corner; own row swing_margin (swing bench)
+     - fixed for the followers (bw2 78 to 220 MHz, THD -54.9 dBc at worst); swing_margin pending: 24.2 mV at ss_3v0_m40 in ccii_yx's B sink (design note 26)
+   * - R2
+     - No drain headroom between the X devices and the Z-mirror inputs
+     - serious (the project's reading)
+     - flipped-voltage-follower sensors in ccii_z, DRP held near VDD - 0.3 V and DRN near 0.3 V by the PC/NC lines
+     - swing bench (own row swing_margin), thd row
+     - met for the X devices and the sensors at the locked corners; the row's least margin is XMIB (R1)
+   * - R3
+     - Systematic offset of the unlike-device follower
+     - minor (the project's reading)
+     - like pair in the shunt loop (DC gain >= 40 dB), cascoded mirror; XM3T nulls the unlike term at tt (design note 18)
+     - offset bench nominal and 30-sample rows; own rows shunt_loop_gain2/4 (zx bench)
+     - met: nominal offset -0.54 to 1.17 mV, rms 4.8 to 6.0 mV (mean square <= 35.7 against 64); loop DC gain 42.1 to 49.2 dB
+   * - R4
+     - The shunt-loop budget (60 deg with ideal drains, |Zx| <= 120 ohm at 100 MHz, <= 150 nH) could not all be met
+     - serious (the project's reading)
+     - superseded by R12 and R15: the loop is judged in the whole amplifier with its real loads; stability wins over the |Zx| budget (architecture, section 3 revision)
+     - zx bench: own rows shunt_loop_pm2/4, zx_100mhz, zx_inductance; three attempts in this table's R4 section
+     - pending: zx-bench margin 52.7 to 64.2 deg against 60; |Zx| 196 ohm and 268 nH at ss_3v0_m40; the in-amplifier rows of R15 are met
+   * - R5
+     - Output follower's Rout budget put a gate pole inside the CFOA loop
+     - serious (the project's reading)
+     - outbuf redrawn: wider outputs, weak-inversion sink from its own diode (design note 24)
+     - step rows overshoot and overshoot_gain4; own row outbuf_rout (zx bench)
+     - met: overshoot at most 0.09 % (+2) and 3.1 % (+4); Rout 61 to 146 ohm
+   * - R6
+     - Gain switch off at ss cold, a capacitor on X in +2, a kick on each edge
+     - serious (the project's reading)
+     - complementary switch, bodies at VREF, RC on its gates, Ron absorbed in Rg2
+     - ac bench gains; gainsw bench (own row gain_switch_settle)
+     - met: +4 = 3.965 to 4.001; a GAIN4 edge settles in 5.4 to 10.2 ns
+   * - R7
+     - A dead amplifier reads as perfect
+     - serious (the project's reading)
+     - alive guard in wake, ramp and offset (supply current within 25 % of benches/design_idd.inc and a 10 mV step)
+     - planted fault no_injector (caught by spec:wakeup)
+     - met; benches/design_idd.inc carries the extracted design's currents (2026-12-25)
+   * - R8
+     - An injector that never turns off passes every locked row
+     - serious (the project's reading)
+     - injector senses an n copy on NB against a small reference, NAND with PDB
+     - bias bench, own rows injector_off_enable/ramp
+     - met: at most 1.8e-7 uA
+   * - R9
+     - Gates parked at the rails slew on cold-corner currents
+     - minor (the project's reading)
+     - class-AB gates parked at their own sources (X, OUT), Z at OUT
+     - wakeup row; wake bench's settle figures
+     - row met: 64.5 to 169.9 ns; the bias lines' 60 ns budget is not (NB/PB 58 to 91 ns, NC/PC 89 to 127 ns; design notes 12, 13)
+   * - R10
+     - READY after a short PD pulse, and after power-up
+     - serious (the project's reading)
+     - sequencer with asynchronous preset (architecture, section 2)
+     - rows ready_after_wake, ready_latency, seq_reset
+     - not built (issue 7); in signoff/pending
+   * - R11
+     - The Z-mirror current-gain budget did not fit the headroom
+     - minor (the project's reading)
+     - FVF sensors with cascoded copies; equal current densities (design note 5)
+     - zmirror bench, own rows zmirror_alpha_p/n_spread (30 samples at tt); core row core_alpha_p/n_spread
+     - met at tt (sigma 0.013, 0.011); alpha falls to 0.79 (p) and 0.85 (n) at ss_3v0_m40, where the sensors' shunt devices near triode; the offset row holds there
+   * - R12
+     - The shunt loop oscillates with layout-size capacitance (review's cases: X 100 fF, DRP/DRN 50 fF; wells as capacitors)
+     - serious
+     - tail MIM XCT (0.46 pF) takes the mirror's pole out of the loop, MIM XCC (27 fF) on G, level shifters 1.25x, Cz 1.07 pF (design notes 15 to 19)
+     - stress bench (twice the estimated capacitance at X, DRP, DRN), own rows stress_overshoot2/4, stress_x_settled2/4, on the extracted core; crossing rows in signoff/crossings.toml
+     - met: stress overshoot at most 2.8 %, X within 0.0002 mV late; first cut with estimates: 11.2 % at ff_3v6_m40 (note 15)
+   * - R13
+     - The schematics carry no wire loads and no well junctions
+     - serious
+     - one stated rule (doc/estimates.md): wire per um of the floorplan's routes, wells as linear capacitors from the kit's cj, cjsw; ccii_yx and ccii_z replaced by their extraction; extraction's well shortfall measured (note 22)
+     - every row at every corner with them; stress rows
+     - met: estimates in bias, fbnet, outbuf and design/texor.spice; extraction 31 to 55 % of the kit's junction value, margin carried by the stress rows
+   * - R14
+     - Cz is a MOS capacitor in inversion
+     - minor
+     - Cz is the kit's MIM (23 x 23 um, 1.07 pF), bottom plate on VSS
+     - ac, step and thd rows at every corner
+     - met: bw2 78 to 220 MHz, overshoot at most 3.1 %, THD -54.9 dBc at worst
+   * - R15
+     - The shunt loop's margin is measured with ideal drains
+     - serious
+     - the shuntpm bench: Blackman's formula at X inside the whole amplifier, the real sensors at DRP and DRN
+     - own rows shunt_pm_amp2/4 (45 deg, every corner)
+     - met: 52.1 to 58.7 deg (+2), 57.4 to 64.4 deg (+4); first cut with estimates 14.8 to 19.0 deg (note 15)
+   * - R16
+     - Nodes float in power-down: DRP, DRN, D1, T, PD1
+     - minor
+     - shown harmless: runs that start powered down with the five nodes at each rail
+     - own rows pdown_nodes_high/low, wakeup_nodes_high/low (pdown and wake benches)
+     - met: powered down at most 0.0067 uA; wake-up 59.8 to 183.5 ns
+   * - R17
+     - The schematics cannot be read as circuits
+     - minor
+     - each leaf schematic redrawn by hand in xschem: signal path left to right, wires for every loop, reasons beside the devices
+     - make netlist: the same devices, sizes and nets as before, apart from this issue's changes (compared device by device, 2026-12-25)
+     - met
+   * - Second review, case 1
+     - Z floats in power-down
+     - serious
+     - outbuf parks Z at OUT through an n switch while PD = 1
+     - own rows pdown_z_high/low, wakeup_z_high/low
+     - met: powered down at most 0.0062 uA; wake-up within 1 ns of the plain wake-up
+
+R4: three recorded attempts (zx bench, all corners, dev configuration, 2026-12-24)
+-------------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - margin +2
+     - inductance
+     - \|Zx\| at 100 MHz
+     - loop DC gain +2
+   * - 1
+     - like pair W = 40 L = 2 um, no capacitor on G (the first cut)
+     - 24.6 to 34.3 deg
+     - 65 to 154 nH
+     - 45 to 114 ohm
+     - 44.0 to 48.7 dB
+   * - 2
+     - attempt 1 plus a MOS capacitor on G (W = 10, L = 4 um, about 0.1 pF)
+     - 46 to 52 deg
+     - 163 to 367 nH
+     - 110 to 261 ohm
+     - 
+   * - 3
+     - like pair W = 20 L = 1 um plus a smaller capacitor on G (W = 5, L = 4 um)
+     - 48 to 53 deg
+     - 92 to 209 nH
+     - 62 to 152 ohm
+     - 36.8 to 42.0 dB
+
+Analysis (2026-12-24): Zx's inductance is Rx_open / w_u. 150 nH needs w_u above
+about 430 MHz while the loop's next poles lie near 0.7 to 1.2 GHz, so the
+budgets could not both be met at that current. Issue 6 then judged the loop
+with its real loads (R12, R15): the in-amplifier margin and the stress rows
+are met, the zx bench's ideal-drain margin and the |Zx| and inductance
+budgets stay pending with their figures (signoff/pending).
+
+Second review of the plan, case 1: Z floats in power-down
+---------------------------------------------------------
 
 Held for the plan. With PD = 1 the Z mirrors are off and nothing held the
 high-impedance node Z, whose other loads are the output follower's level-shifter
@@ -17,9 +181,6 @@ VDD (or from VREF) far above the 2 uA limit, while a powered-down measurement
 taken microseconds after the PD edge would still pass.
 
 Fix: outbuf parks Z at OUT through an n switch that is on while PD = 1 (OUT is
-held at VREF by the load). The pdown and wake benches now also start powered
-down with Z at VDD and at VSS; the project's rows pdown_z_high, pdown_z_low,
-wakeup_z_high and wakeup_z_low judge them at every corner. Run `make corners`,
-2026-12-24: Z back at VREF after 50 us from either rail; powered-down current at
-most 0.0034 uA; wake-up from either rail within 2 ns of the plain wake-up
-(121.6 ns worst, at ss_3v0_m40).
+held at VREF by the load). The pdown and wake benches also start powered down
+with Z at VDD and at VSS; the project's rows pdown_z_high, pdown_z_low,
+wakeup_z_high and wakeup_z_low judge them at every corner.
