@@ -123,8 +123,8 @@ crossings` (doc/crossings.md).
      - The schematics cannot be read as circuits
      - minor
      - each leaf schematic redrawn by hand in xschem: signal path left to right, wires for every loop, reasons beside the devices
-     - make netlist: the same devices, sizes and nets as before, apart from this issue's changes (compared device by device, 2026-12-25)
-     - met
+     - make netlist, each new netlist compared with the one before, device by device (2026-12-25)
+     - met: bias 34 devices and fbnet unchanged, plus their estimate capacitors; ccii_z unchanged but Cz as the MIM; ccii_yx unchanged before this issue's compensation parts (XCT, XCC, XM3T, shifter widths); outbuf's redraw matched its redesigned working copy (note 24)
    * - Second review, case 1
      - Z floats in power-down
      - serious

@@ -7,7 +7,7 @@ E {}
 T {outbuf: translinear class-AB follower, Z -> OUT (Texor architecture, sections 2 and 3)
 Plain diamond follower: MLP lifts Z by a Vsg to A, MLN drops it by a Vgs to B; MON and MOP follow A and B to OUT.
 Loops: Vsg(MLP) + Vgs(MON) and Vgs(MLN) + Vsg(MOP) between Z and OUT set the output quiescent current by the ratio 7.5 on both sides.
-Quiescent at the operating point of the whole amplifier (tt_3v3_27 / ss_3v0_m40): output 398 / 174 uA, level shifters 57 + 69 / 31 + 27 uA.} -160 -640 0 0 0.35 0.35 {}
+Quiescent at the operating point of the whole amplifier (tt_3v3_27 / ss_3v0_m40, op with MIA 44/1): output 365 / 159 uA, level shifters 52 + 63 / 29 + 24 uA.} -160 -640 0 0 0.35 0.35 {}
 C {iopin.sym} -160 -420 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -160 420 0 1 {name=p2 lab=VSS}
 C {ipin.sym} -160 -200 0 0 {name=p3 lab=Z}
@@ -103,8 +103,8 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 200 0 0 {name=MIB W=100 L=0.5 nf=1 mult=
 N 420 230 420 420 {lab=VSS}
 N 420 200 450 200 {lab=VSS}
 N 450 200 450 420 {lab=VSS}
-T {MIB 100/0.5: sink under B, 69 uA tt,
-27 uA ss_3v0_m40. B falls to 0.10 V at
+T {MIB 100/0.5: sink under B, 63 uA tt,
+24 uA ss_3v0_m40. B falls to 0.10 V at
 VOUT = VREF - 0.25 V sinking 150 uA
 (ss_3v0_m40): weak inversion keeps it
 >= 57 mV out of triode (swing bench).} 480 250 0 0 0.2 0.2 {}

@@ -149,9 +149,10 @@ design/texor.spice; "extracted" means ccii_yx and ccii_z from layout/core.tcl.
     (and note 19), and XM3T, 0.8 um in parallel with XM3 (1 %), which nulls
     the unlike term at tt as the architecture's offset budget plans (the
     mirror's common centroid cannot take a finger of another width). Result
-    with the drawn core (doc/crossings.md and README, 2026-12-25): 3.84 mW at
-    tt, offset mean square 24.7 to 37.7 mV^2 (6.1 mV rms at worst), in-amplifier
-    margin 51.9 to 58.6 deg (+2), 57.2 to 64.2 deg (+4).
+    with the drawn core (`make corners`, 2026-12-25, after note 19's Cz and
+    note 26's trim geometry): 3.84 mW at tt, offset rms 4.8 to 6.0 mV over
+    30 samples (nominal -0.54 to 1.17 mV), in-amplifier margin 52.1 to
+    58.7 deg (+2), 57.4 to 64.4 deg (+4).
 19. **A crossing missed the stress row: ss devices with low resistors and
     capacitors** (signoff/crossings.toml, corner ss_3v0_m40_rclow, with Cz at
     22.5 um): stress overshoot at +4 10.02 %, step 9.93 %. Cause: the low MIM
@@ -175,8 +176,8 @@ design/texor.spice; "extracted" means ccii_yx and ccii_z from layout/core.tcl.
     23.3 fF (31 %); X's n-well (XMXP) 101 um^2, 42 um: 12.1 against 22.0 fF
     (55 %). Short by 54 fF at T, 12 fF at B and 26 fF at X. The stress bench
     adds 153 fF at X, six times X's shortfall; T carries the 0.46 pF MIM, so
-    its shortfall is 12 %. A dev run of the extracted core with the three
-    shortfalls added (54, 12, 26 fF) gave 51.2 and 52.5 deg (+2) at ff_3v6_85
+    its shortfall is 12 %. A dev run of the extracted core (Cz at 22.5 um, before
+    note 19) with the three shortfalls added (54, 12, 26 fF) gave 51.2 and 52.5 deg (+2) at ff_3v6_85
     and ff_3v6_m40 and stress overshoot at most 3.2 %: the rows hold with
     the kit's value.
 23. **The zx bench's two blocks coupled through the bias lines**: its 1 A

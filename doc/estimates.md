@@ -33,7 +33,7 @@ The rule by which every schematic that is not drawn carries its parasitics
 - A drawn cell loses its own estimates: its extraction replaces them
   (ccii_yx and ccii_z, `layout/core.tcl`). Magic extracts a p-well's
   junction as a plain overlap capacitance of about half the kit's value
-  (design note 21); the stress bench's added capacitance carries that margin.
+  (design note 22); the stress bench's added capacitance carries that margin.
 
 ## Values
 
