@@ -10,7 +10,8 @@ Texor: X impedance and shunt loop of ccii_yx, outbuf sweep (Texor design review,
 * Shunt loop by Blackman's formula at the port X: T = Zm_open/Zm_closed - 1,
 * Zm_open with node g of ccii_yx (the shunt amplifier's output) held at AC
 * ground by 1 uF (CG, 1 aF in the closed runs). loop_dc_db = |T| at 1 kHz,
-* loop_ugf_mhz where |T| falls through 1, loop_pm_deg = 180 + phase of T there;
+* loop_ugf_mhz where |T| falls through 1, loop_pm_deg = 180 + phase of T there
+* (taken in (-360, 0] deg, as in the shuntpm bench);
 * suffix 2 for RX = 1 kohm, 4 for 500 ohm.
 * Each run drives one source only (the others' AC set to 0), so that the two
 * blocks do not couple through the shared bias lines.
@@ -118,7 +119,11 @@ foreach g 2 4
     if m_ph = -9e99
       echo "zx: no phase at the unity-gain frequency at gain +$g; no loop_pm_deg$g"
     else
-      let pm = 180 + m_ph
+      let phn = m_ph - 360*floor(m_ph/360)
+      if phn gt 0
+        let phn = phn - 360
+      end
+      let pm = 180 + phn
       echo "loop_pm_deg$g = $&pm"
     end
   end

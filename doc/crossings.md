@@ -2,12 +2,13 @@
 
 Issue 6, item 6: each block's short benches once at corners that cross the
 locked ones, outside CI, before the corners count as closed. Configuration:
-`signoff/crossings.toml` (its own four corners, the cells and benches of
-signoff/texor.toml, ccii_yx and ccii_z extracted from layout/core.tcl).
+`signoff/crossings.toml` (it includes signoff/texor.toml, so the cells,
+benches and rows are the same, with ccii_yx and ccii_z extracted from
+layout/core.tcl, and adds four corners of its own).
 
 Run: `make crossings` (`signoff sim signoff/crossings.toml ac step thd swing zx
-gainsw zmirror bias shuntpm stress pdown power --samples 0`), 2026-12-25, on the
-design of this issue's last commit; the table below is
+gainsw zmirror bias shuntpm stress pdown power --corner` the four below
+`--samples 0`), 2026-12-25, on the design of this issue's last commit; the table below is
 `tclsh scripts/table.tcl build/signoff/crossings`, shortened.
 
 | corner | devices | VDD | temp | R, C |

@@ -47,16 +47,19 @@ B 0.59 V, A 2.56 V in ccii_yx; B 0.59 V, A 2.56 V, OUT 1.65 V in outbuf.
 | ccii_yx | X | p-well, XMXN (W 20, L 0.5, nf 2) | 75 um^2, 38 um | 1.65 V | 28.4 fF |
 | ccii_yx | A | n-well, XMLP (W 36, L 0.5, nf 4) | 96 um^2, 40 um | 2.56 V | 19.1 fF |
 | ccii_yx | X | n-well, XMXP (W 60, L 0.5, nf 6) | 133 um^2, 46 um | 1.65 V | 25.5 fF |
-| outbuf | B | p-well, XMLN (W 12, L 0.5) | 52 um^2, 30 um | 2.71 V | 18.4 fF |
-| outbuf | OUT | p-well, XMON (W 60, L 0.5) | 133 um^2, 46 um | 1.65 V | 44.7 fF |
-| outbuf | A | n-well, XMLP (W 36, L 0.5) | 96 um^2, 40 um | 2.56 V | 19.1 fF |
-| outbuf | OUT | n-well, XMOP (W 180, L 0.5) | 304 um^2, 73 um | 1.65 V | 44.6 fF |
+| outbuf | B | p-well, XMLN (W 20, L 0.5, nf 2) | 75 um^2, 38 um | 2.71 V | 25.4 fF |
+| outbuf | OUT | p-well, XMON (W 150, L 0.5, nf 15) | 261 um^2, 66 um | 1.65 V | 81.2 fF |
+| outbuf | A | n-well, XMLP (W 107, L 0.5, nf 11) | 200 um^2, 57 um | 2.56 V | 29.8 fF |
+| outbuf | OUT | n-well, XMOP (W 800, L 0.5, nf 80) | 1191 um^2, 209 um | 1.65 V | 143.3 fF |
 | fbnet | VREF | p-well, XSWN (W 60, L 0.5) | 133 um^2, 46 um | 1.65 V | 44.7 fF |
 | fbnet | VREF | n-well, XSWP (W 120, L 0.5) | 218 um^2, 60 um | 1.65 V | 35.1 fF |
 
 The ccii_yx rows were used while the shunt loop was redesigned (design notes
-15 to 18); the drawn cell's extraction replaced them. Outbuf's rows follow its
-sizes (the schematic carries the values of its present sizes).
+15 to 18); the drawn cell's extraction replaced them. The outbuf rows are those
+of its present sizes (design note 24), the reverse biases those of the first
+cut's operating point, which the redesign moved by less than 0.1 V (B 0.66 V,
+A 2.52 V at tt, dev op bench on the present cells, 2026-12-25); its wires: A 6, B 6, NS 7.5, OUT 7.5, Z 4.5, PB 1.5, PD 4.5,
+PDB 1.5 fF (NB no longer reaches a device in outbuf).
 
 Inter-cell routes, `design/texor.spice`: X 9 fF, DRP 3 fF, DRN 3 fF, Z 6 fF,
 VOUT 12 fF, each bias line 45 fF.
