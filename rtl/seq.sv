@@ -1,0 +1,53 @@
+// Texor READY sequencer (Texor architecture, section 2; design review, R10).
+// Counts cycles of the 50 MHz bench clock after PD falls and raises READY.
+//
+// pd = 1 or rst_n = 0 presets both synchroniser flops to "powered down" and
+// clears the counter and READY at once (asynchronously), so a PD pulse of any
+// width restarts the count; release is synchronous, through the two flops.
+// READY then rises N+1 to N+2 clocks after PD falls (the spread is PD's phase
+// against the clock): with N = 10 and 20 ns clocks, 220 to 240 ns.
+//
+// N: the slowest corner's wake-up on the extracted core is 184 ns (VOUT within
+// 4 mV, ss_3v0_m40, begun with the unheld nodes low; supply current within 2 %
+// is earlier there); the specification's wake row bounds every corner at 200 ns.
+// The earliest READY, (N+1) clocks = 220 ns, lies one clock past that bound.
+// READY within 300 ns of PD falling allows N up to 13.
+`default_nettype none
+`timescale 1ns / 1ps
+
+module seq #(
+    parameter int N = 10              // clocks counted after the synchroniser
+) (
+    input  wire  clk,                 // 50 MHz, from the bench
+    input  wire  rst_n,               // power-on reset of the supply domain
+    input  wire  pd,                  // power-down, asynchronous to clk
+    output logic ready
+);
+    localparam int W = $clog2(N + 1);
+
+    wire  clear = pd | ~rst_n;         // asynchronous preset and clear
+    logic pd_s1, pd_s2;                // synchroniser: 1 = powered down
+    logic [W-1:0] count;
+
+    always_ff @(posedge clk or posedge clear) begin
+        if (clear) begin
+            pd_s1 <= 1'b1;
+            pd_s2 <= 1'b1;
+        end else begin
+            pd_s1 <= 1'b0;
+            pd_s2 <= pd_s1;
+        end
+    end
+
+    always_ff @(posedge clk or posedge clear) begin
+        if (clear) begin
+            count <= '0;
+            ready <= 1'b0;
+        end else if (!pd_s2 && !ready) begin
+            count <= count + 1'b1;
+            ready <= (count == W'(N - 1));
+        end
+    end
+endmodule
+
+`default_nettype wire
