@@ -1,15 +1,17 @@
-# Texor: make typ | corners [CORNER=name] | netlist | test | core | core-png | crossings
+# Texor: make typ | corners [CORNER=name] | netlist | test | core | core-png | plots | crossings
 # Benches run through signoff sim, one ngspice thread a run, at most nproc at once.
 # signoff sim's verdict is in its output; the table fails on a missing figure.
 # core: draws the core (ccii_yx, ccii_z) with layout/core.tcl into build/layout, then
 # signs it off with signoff/core.toml (DRC, LVS, extraction, a row on each block).
 # core-png: doc/core_layout.png, the two drawn cells side by side.
+# plots: the datasheet's curves, doc/plots/*.png (signoff/plots.toml, gnuplot), at CORNER
+# if one corner is named, else tt_3v3_27.
 CONFIG  ?= signoff/texor.toml
 CORNER  ?= tt_3v3_27,ss_3v0_m40,ss_3v0_85,ff_3v6_m40,ff_3v6_85
 BENCHES := ac step thd wake ramp pdown power offset swing zx gainsw zmirror bias shuntpm stress
 SIM      = signoff sim $(CONFIG) -j $(shell nproc)
 
-.PHONY: typ corners netlist test core core-layout core-png crossings
+.PHONY: typ corners netlist test core core-layout core-png plots crossings
 
 # every bench at typical, nominal (no mismatch), and one table
 typ: core-layout
@@ -47,6 +49,11 @@ core: core-layout
 
 core-png: core-layout
 	klayout -b -r scripts/layout_png.py -rd gds=build/layout/core_view.gds -rd png=doc/core_layout.png
+
+PLOT_CORNER = $(if $(findstring $(comma),$(CORNER)),tt_3v3_27,$(CORNER))
+comma := ,
+plots: core-layout
+	tclsh doc/plots/plots.tcl $(PLOT_CORNER)
 
 # the crossings (issue 6, item 6), once and outside CI: each block's short benches
 # at slow-cold-high, fast-hot-low and passives against transistors; doc/crossings.md
