@@ -7,10 +7,11 @@
 // READY then rises N+1 to N+2 clocks after PD falls (the spread is PD's phase
 // against the clock): with N = 10 and 20 ns clocks, 220 to 240 ns.
 //
-// N: the slowest corner's wake-up on the extracted core is 184 ns (VOUT within
-// 4 mV, ss_3v0_m40, begun with the unheld nodes low; supply current within 2 %
-// is earlier there); the specification's wake row bounds every corner at 200 ns.
-// The earliest READY, (N+1) clocks = 220 ns, lies one clock past that bound.
+// N: the slowest wake-up measured on the extracted core is 195.5 ns: the later
+// of VOUT within 4 mV and supply current within 2 % of final, at ss_3v0_m40
+// after a 15 ns PD pulse (ready bench, 2026-12-25; 170 ns after a full
+// power-down there), against the wake row's 200 ns bound at every corner.
+// The earliest READY, (N+1) clocks = 220 ns, lies one clock past that bound;
 // READY within 300 ns of PD falling allows N up to 13.
 `default_nettype none
 `timescale 1ns / 1ps
