@@ -1,4 +1,4 @@
-# Texor: make typ | corners [CORNER=name] | netlist | test | core | core-png | plots | crossings
+# Texor: make typ | corners [CORNER=name] | model | burst | netlist | test | core | core-png | plots | crossings
 # Benches run through signoff sim, one ngspice thread a run, at most nproc at once.
 # signoff sim's verdict is in its output; the table fails on a missing figure.
 # core: draws the core (ccii_yx, ccii_z) with layout/core.tcl into build/layout, then
@@ -11,7 +11,7 @@ CORNER  ?= tt_3v3_27,ss_3v0_m40,ss_3v0_85,ff_3v6_m40,ff_3v6_85
 BENCHES := ac step thd wake ramp pdown power offset swing zx gainsw zmirror bias shuntpm stress
 SIM      = signoff sim $(CONFIG) -j $(shell nproc)
 
-.PHONY: typ corners netlist test core core-layout core-png plots crossings
+.PHONY: typ corners model burst seq-params netlist test core core-layout core-png plots crossings
 
 # every bench at typical, nominal (no mismatch), and one table
 typ: core-layout
@@ -23,6 +23,44 @@ corners: core-layout
 	-$(SIM) $(BENCHES) --corner $(CORNER) --samples 0 --out build/signoff/corners
 	-$(SIM) offset --corner $(CORNER) --out build/signoff/corners-mc
 	tclsh scripts/table.tcl build/signoff/corners build/signoff/corners-mc
+
+# model [CORNER=name[,name]]: the real-number model against the transistors
+# (row model_bw). Runs the command bench `model` (model/extract.tcl: block runs,
+# parameters, Icarus, the ac bench) at one corner (default tt_3v3_27; the
+# CORNER default of all five is not taken here), then prints each corner's
+# parameter and figure lines. Fails when a corner printed no bw_err_pct.
+MODEL_CONFIG ?= signoff/texor.toml
+MODEL_CORNER  = $(if $(filter command line environment,$(origin CORNER)),$(CORNER),tt_3v3_27)
+MODEL_OUT     = build/signoff/model
+model_comma  := ,
+
+model: core-layout
+	-signoff sim $(MODEL_CONFIG) model --corner $(MODEL_CORNER) --samples 0 -j 2 --out $(MODEL_OUT)
+	@st=0; for c in $(subst $(model_comma), ,$(MODEL_CORNER)); do \
+	  log=$(MODEL_OUT)/spec/model/$$c/command.log; \
+	  echo "== model bench, $$c ($$log)"; \
+	  if [ -f $$log ] && grep -q '^bw_err_pct = ' $$log; then \
+	    awk '/^[a-z][a-z0-9_]* = /{printf "  %-20s %s\n", $$1, $$3}' $$log; \
+	  else \
+	    echo "  no bw_err_pct at $$c:"; [ -f $$log ] && grep '^model: ' $$log | sed 's/^/  /'; st=1; \
+	  fi; \
+	done; exit $$st
+
+# burst [CORNER=name]: energy per burst on the model (model/burst_tb.sv with
+# rtl/seq.sv): the model bench at that corner (default tt_3v3_27) writes the
+# parameters, then a seeded train of 20 bursts runs in Icarus. doc/burst.md.
+BURST_PARAMS = $(MODEL_OUT)/spec/model/$(MODEL_CORNER)/texor.params
+burst: model
+	@mkdir -p build/burst
+	iverilog -g2012 -s burst_tb -o build/burst/burst.vvp rtl/seq.sv model/texor.sv model/burst_tb.sv
+	vvp -n build/burst/burst.vvp +params=$(BURST_PARAMS) | tee build/burst/burst_$(MODEL_CORNER).log
+
+# seq-params: tests/cases/seq_model.params, the model's parameters at the
+# slowest wake-up (ss_3v0_m40) for the sequencer's bench (benches/seq.tcl);
+# generated, committed, its first line says so. Rerun when the design moves.
+seq-params:
+	$(MAKE) model CORNER=ss_3v0_m40
+	cp $(MODEL_OUT)/spec/model/ss_3v0_m40/texor.params tests/cases/seq_model.params
 
 netlist:
 	tclsh scripts/netlist.tcl
