@@ -102,9 +102,9 @@ module burst_tb;
             signal_on = 0;
             pd = 1'b1;
             #(t_gap);
-            $display("burst %2d: %6.2f us on, %6.2f us off, READY %6.1f ns; wake %7.3f nJ, enabled %7.3f nJ, off %7.4f nJ",
+            $display("burst %2d: %6.2f us on, %6.2f us off, READY %6.1f ns; wake %6.3f nJ, enabled %7.3f nJ, off %7.3f pJ",
                      k, t_burst / 1000.0, t_gap / 1000.0, t_ready,
-                     (e_wake - ew0) * 1e9, (e_on - eo0) * 1e9, (e_off - ef0) * 1e9);
+                     (e_wake - ew0) * 1e9, (e_on - eo0) * 1e9, (e_off - ef0) * 1e12);
             sw += e_wake - ew0; so += e_on - eo0; sf += e_off - ef0;
             t_low += t_burst + (t_ready > LEAD ? t_ready : LEAD);
             t_wake += t_ready;
@@ -113,7 +113,7 @@ module burst_tb;
         $display("energy_per_burst_nj = %0.4f", (sw + so) / nb * 1e9);
         $display("wake_energy_nj = %0.4f", sw / nb * 1e9);
         $display("enabled_energy_nj = %0.4f", so / nb * 1e9);
-        $display("off_energy_nj = %0.5f", sf / nb * 1e9);
+        $display("off_energy_pj = %0.4f", sf / nb * 1e12);
         $display("duty_cycle_pct = %0.2f", 100.0 * t_low / ($realtime - t_start));
         $display("avg_power_uw = %0.3f", (sw + so + sf) / (($realtime - t_start) * 1e-9) * 1e6);
         $display("enabled_power_mw = %0.4f", so / ((t_low - t_wake) * 1e-9) * 1e3);

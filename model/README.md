@@ -18,12 +18,11 @@ ccii_z extracted, the other cells as schematics), runs the model's ac bench
 | input offset, nominal (mV) | -0.029 | -0.541 | -0.372 | 0.146 | 1.171 |
 | supply current enabled (mA) | 1.163 | 0.598 | 1.159 | 1.071 | 2.124 |
 | wake-up (ns): bias within 1 %, VOUT within 4 mV | 80.1, 87.1 | 111.6, 167.0 | 100.1, 114.5 | 63.9, 68.8 | 78.5, 64.5 |
-| bench run time (s) | 64 | 73 | 80 | 70 | 66 |
 
-Run: `signoff sim signoff/dev-model.toml model --corner C --out build/modeldev/C`
-at each corner, 2026-12-25 (signoff sim, ngspice 45, Icarus 13, model step
-0.02 ns). The dev configuration copies signoff/texor.toml's cells and adds the
-one bench `model`; `make model [CORNER=C]` (model/model.mk) runs the same bench.
+Run: `signoff run signoff/texor.toml` (the bench `model` at each corner),
+2026-12-25, signoff 1.6c, ngspice 45, Icarus 13, model step 0.02 ns; each
+corner's bench takes 65 to 85 s. `make model [CORNER=C]` runs the same bench
+through signoff sim and prints its figures.
 
 ## Why the model is not first order
 
