@@ -11,7 +11,7 @@ project's own reading.
 Figures: `make corners` on 2026-12-25 (signoff sim, ngspice 45), ccii_yx and
 ccii_z extracted from layout/core.tcl, the other cells as schematics with
 their estimates; offset from its 30-sample run; crossings from `make
-crossings` (doc/crossings.md).
+crossings` (doc/crossings.md); R10 from `signoff run signoff/texor.toml`.
 
 .. list-table::
    :header-rows: 1
@@ -57,7 +57,7 @@ crossings` (doc/crossings.md).
      - Gain switch off at ss cold, a capacitor on X in +2, a kick on each edge
      - serious (the project's reading)
      - complementary switch, bodies at VREF, RC on its gates, Ron absorbed in Rg2
-     - ac bench gains; gainsw bench (own row gain_switch_settle)
+     - ac bench gains; gainsw bench (own row gain_switch_settle); planted fault rg2_long (Rg2 at the wrong length, caught by bw_ratio; doc/faults.md)
      - met: +4 = 3.965 to 4.001; a GAIN4 edge settles in 5.4 to 10.2 ns
    * - R7
      - A dead amplifier reads as perfect
@@ -80,9 +80,9 @@ crossings` (doc/crossings.md).
    * - R10
      - READY after a short PD pulse, and after power-up
      - serious (the project's reading)
-     - sequencer with asynchronous preset (architecture, section 2)
-     - rows ready_after_wake, ready_latency, seq_reset
-     - not built (issue 7); in signoff/pending
+     - rtl/seq.sv: pd or not rst_n presets both synchroniser flops and clears the count and READY asynchronously; release synchronous; N = 10 from the slowest measured wake-up
+     - ready bench (transistors and rtl/seq.sv through d_cosim: both PD phases, 5, 15 and 25 ns pulses, supply ramp with rst_n): rows ready_after_wake, ready_latency, own row wakeup_pd_pulse; seq bench (rtl/seq_tb.sv on the model): rows seq_bench, seq_reset; planted fault seq_count_short (caught by seq_bench)
+     - met (`signoff run signoff/texor.toml`, 2026-12-25): margin 25.3 to 118.8 ns, latest READY 240.5 ns; 0 failures, 0 unknown outputs; a 15 ns pulse wakes in 195.5 ns at ss_3v0_m40 (170 ns after a full power-down)
    * - R11
      - The Z-mirror current-gain budget did not fit the headroom
      - minor (the project's reading)
