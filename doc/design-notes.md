@@ -215,3 +215,24 @@ design/texor.spice; "extracted" means ccii_yx and ccii_z from layout/core.tcl.
     What is left: XMIB sits under B = X - Vsg(XMXP), and at -40 C with slow
     devices XMXP's threshold leaves it 24 mV at X = VREF - 0.15 V. Listed in
     signoff/pending with these figures.
+27. **The first-order model missed the transistors' bandwidth by half.**
+    BW = 1/(2 pi Cz (Rf + G Rx)) with this corner's extracted Cz, Rf and Rx
+    gives 64 MHz at tt against the transistors' 129 MHz. Cause: ccii_yx's
+    shunt loop lifts the Y-to-X gain (1.17 at 100 MHz, 1.61 at 250 MHz at tt)
+    and the Z mirrors' and outbuf's phase near the CFOA loop's crossover lift
+    the closed-loop response further. Fix: model/texor.sv holds the Y-X gain,
+    the mirrors' gain and outbuf's gain as rational fits to their own block
+    runs (model/README.md); bw_err_pct 0.1 to 5.7 % over the corners
+    (`signoff run signoff/texor.toml`, 2026-12-25).
+28. **The model's supply current settled 110 ns late at ss_3v0_m40.** The
+    extraction read the current's 2 % settling (for the model's wake-up) on
+    raw points of a current the trapezoidal solver rings by +-2.4 % at its
+    0.5 ns ceiling: 270 ns against 157 ns from the ready bench, and the
+    sequencer's bench then found READY "before the model settled" in 31
+    checks. Fix: model/extract.tcl judges the current's mean over 1 ns.
+29. **The sequencer bench's first reset test left READY unknown.** With rst_n
+    low and PD high from t = 0, the asynchronous clear never saw an edge in
+    Icarus (an edge at t = 0 fires no always block), so the flops stayed x.
+    Fix: the bench starts rst_n and PD unknown, as before a power-on reset,
+    and asserts them at 3 ns; the RTL was right (its clear is a level in
+    the cells).
