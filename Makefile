@@ -4,10 +4,15 @@
 # core: draws the core (ccii_yx, ccii_z) with layout/core.tcl into build/layout, then
 # signs it off with signoff/core.toml (DRC, LVS, extraction, a row on each block).
 # core-png: doc/core_layout.png, the two drawn cells side by side.
-# plots: the datasheet's curves, doc/plots/*.png (signoff/plots.toml, gnuplot), at CORNER
-# if one corner is named, else tt_3v3_27.
+# plots: the datasheet's curves, doc/plots/*.png (signoff/plots.toml, gnuplot), at the
+# first corner of CORNER if one is given, else tt_3v3_27.
 CONFIG  ?= signoff/texor.toml
 CORNER  ?= tt_3v3_27,ss_3v0_m40,ss_3v0_85,ff_3v6_m40,ff_3v6_85
+# model, burst and plots do not take CORNER's default of all five: CORNER as given
+# on the command line, else tt_3v3_27; burst and plots take its first corner
+comma       := ,
+ONE_CORNER   = $(if $(filter command line environment,$(origin CORNER)),$(CORNER),tt_3v3_27)
+FIRST_CORNER = $(firstword $(subst $(comma), ,$(ONE_CORNER)))
 BENCHES := ac step thd wake ramp pdown power offset swing zx gainsw zmirror bias shuntpm stress
 SIM      = signoff sim $(CONFIG) -j $(shell nproc)
 
@@ -26,17 +31,14 @@ corners: core-layout
 
 # model [CORNER=name[,name]]: the real-number model against the transistors
 # (row model_bw). Runs the command bench `model` (model/extract.tcl: block runs,
-# parameters, Icarus, the ac bench) at one corner (default tt_3v3_27; the
-# CORNER default of all five is not taken here), then prints each corner's
+# parameters, Icarus, the ac bench) at ONE_CORNER, then prints each corner's
 # parameter and figure lines. Fails when a corner printed no bw_err_pct.
 MODEL_CONFIG ?= signoff/texor.toml
-MODEL_CORNER  = $(if $(filter command line environment,$(origin CORNER)),$(CORNER),tt_3v3_27)
 MODEL_OUT     = build/signoff/model
-model_comma  := ,
 
 model: core-layout
-	-signoff sim $(MODEL_CONFIG) model --corner $(MODEL_CORNER) --samples 0 -j 2 --out $(MODEL_OUT)
-	@st=0; for c in $(subst $(model_comma), ,$(MODEL_CORNER)); do \
+	-signoff sim $(MODEL_CONFIG) model --corner $(ONE_CORNER) --samples 0 -j 2 --out $(MODEL_OUT)
+	@st=0; for c in $(subst $(comma), ,$(ONE_CORNER)); do \
 	  log=$(MODEL_OUT)/spec/model/$$c/command.log; \
 	  echo "== model bench, $$c ($$log)"; \
 	  if [ -f $$log ] && grep -q '^bw_err_pct = ' $$log; then \
@@ -49,11 +51,11 @@ model: core-layout
 # burst [CORNER=name]: energy per burst on the model (model/burst_tb.sv with
 # rtl/seq.sv): the model bench at that corner (default tt_3v3_27) writes the
 # parameters, then a seeded train of 20 bursts runs in Icarus. doc/burst.md.
-BURST_PARAMS = $(MODEL_OUT)/spec/model/$(MODEL_CORNER)/texor.params
+BURST_PARAMS = $(MODEL_OUT)/spec/model/$(FIRST_CORNER)/texor.params
 burst: model
 	@mkdir -p build/burst
 	iverilog -g2012 -s burst_tb -o build/burst/burst.vvp rtl/seq.sv model/texor.sv model/burst_tb.sv
-	vvp -n build/burst/burst.vvp +params=$(BURST_PARAMS) | tee build/burst/burst_$(MODEL_CORNER).log
+	vvp -n build/burst/burst.vvp +params=$(BURST_PARAMS) | tee build/burst/burst_$(FIRST_CORNER).log
 
 # seq-params: tests/cases/seq_model.params, the model's parameters at the
 # slowest wake-up (ss_3v0_m40) for the sequencer's bench (benches/seq.tcl);
@@ -88,10 +90,8 @@ core: core-layout
 core-png: core-layout
 	klayout -b -r scripts/layout_png.py -rd gds=build/layout/core_view.gds -rd png=doc/core_layout.png
 
-PLOT_CORNER = $(if $(findstring $(comma),$(CORNER)),tt_3v3_27,$(CORNER))
-comma := ,
 plots: core-layout
-	tclsh doc/plots/plots.tcl $(PLOT_CORNER)
+	tclsh doc/plots/plots.tcl $(FIRST_CORNER)
 
 # the crossings (issue 6, item 6), once and outside CI: each block's short benches
 # at slow-cold-high, fast-hot-low and passives against transistors; doc/crossings.md

@@ -36,22 +36,11 @@ module burst_tb;
 
     always #(T / 2) clk = ~clk;
 
-    // the supply voltage of this corner, read from the same parameter file
-    string pfile;
+    // the supply voltage of this corner: the model's own, read from its
+    // parameter file at time 0
     initial begin
-        int fd, n;
-        string name;
-        real v;
-        vdd = -1.0;
-        if (!$value$plusargs("params=%s", pfile)) $fatal(1, "burst_tb: no +params=FILE");
-        fd = $fopen(pfile, "r");
-        if (fd == 0) $fatal(1, "burst_tb: cannot open %s", pfile);
-        while (!$feof(fd)) begin
-            n = $fscanf(fd, "%s %f\n", name, v);
-            if (n == 2 && name == "vdd") vdd = v;
-        end
-        $fclose(fd);
-        if (vdd <= 0.0) $fatal(1, "burst_tb: no vdd line in %s", pfile);
+        #0.001;
+        vdd  = amp.vdd;
         vref = vdd / 2.0;
         vinp = vref;
     end

@@ -18,9 +18,10 @@ The issue asks that the second circuit fault also moves the model's matching
 figure when the model is extracted from the faulted cell. Run:
 `signoff sim` of the model bench at tt_3v3_27 with fbnet's [[cell]] pointed
 at a copy carrying tests/faults/rg2_long.patch (a development configuration,
-not committed), 2026-12-25:
+not committed), 2026-12-25; the clean column is the same bench in
+`signoff run signoff/texor.toml`, 2026-12-25:
 
-| figure | clean (model bench, tt_3v3_27) | rg2_long |
+| figure | clean | rg2_long |
 |---|---|---|
 | rg2_ohm (fbnet run: Rg2 with the switch's Ron) | 1000.0 | 1230.3 |
 | model_gain4 | 3.988 | 3.614 |
