@@ -81,6 +81,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 
 core-layout:
 	@mkdir -p build
+	rm -rf build/layout
 	$(MAGIC) layout/core.tcl </dev/null >build/layout.log 2>&1 || { tail -5 build/layout.log; exit 1; }
 	@grep '^core.tcl:' build/layout.log
 
