@@ -13,7 +13,9 @@ Texor: wake-up from power-down (Texor specification, section 3, row wakeup)
 * 4 mV of its final value, final = VOUT at t0 + 2 us. Waveforms resampled to
 * 0.1 ns (max solver step 0.5 ns); a figure is the last sample outside its band.
 * Extra figures of the main run (Texor design review, finding R9), same final:
-*  nb_ns, pb_ns  NB, PB within 1 % of their final distance from their power-down rail
+*  nb_ns, pb_ns, nc_ns, pc_ns  each bias line within 1 % of its final distance
+*                from the rail it sits at in power-down (NB, NC: VSS; PB, PC: VDD);
+*                bias_ns the latest of the four (architecture budget 60 ns)
 *  x_ns          X within 2 mV (4 mV at VOUT referred to the input at gain +2)
 *  z_ns, vout_ns Z and VOUT within 4 mV
 * Alive (Texor specification, section 3; design review, finding R7): supply
@@ -51,7 +53,7 @@ SN5   xdut.xz.pd1 nf ncl 0 swz
 
 .control
 set num_threads=1
-save vout vref src vdd i(vdd) idd_design xdut.nb xdut.pb xdut.x xdut.z
+save vout vref src vdd i(vdd) idd_design xdut.nb xdut.pb xdut.nc xdut.pc xdut.x xdut.z
 foreach run 1 2 3 4 5
   if $run = 1
     alterparam t0=1u
@@ -131,7 +133,7 @@ foreach run 1 2 3 4 5
     end
   end
   if $alive = 1
-    linearize vout xdut.nb xdut.pb xdut.x xdut.z vdd
+    linearize vout xdut.nb xdut.pb xdut.nc xdut.pc xdut.x xdut.z vdd
     let t0v = $s_t0
     let tfv = t0v + 2e-6
     let win = (time gt t0v) * (time le tfv)
@@ -150,7 +152,7 @@ foreach run 1 2 3 4 5
     if $run = 1
       echo "wake_ns = $&wk"
       echo "vout_ns = $&wk"
-      * NB, PB: 1 % of the final distance from the rail they sit at in power-down
+      * bias lines: 1 % of the final distance from the rail each sits at in power-down
       let fnb = v(xdut.nb)[ifin]
       let tl = vecmax((abs(v(xdut.nb) - fnb) gt 0.01*fnb) * win * time)
       let nb_ns = 1e9*(tl - t0v)
@@ -158,6 +160,13 @@ foreach run 1 2 3 4 5
         let nb_ns = 0
       end
       echo "nb_ns = $&nb_ns"
+      let fnc = v(xdut.nc)[ifin]
+      let tl = vecmax((abs(v(xdut.nc) - fnc) gt 0.01*fnc) * win * time)
+      let nc_ns = 1e9*(tl - t0v)
+      if tl le t0v
+        let nc_ns = 0
+      end
+      echo "nc_ns = $&nc_ns"
       let fpb = v(vdd)[ifin] - v(xdut.pb)[ifin]
       let tl = vecmax((abs(v(vdd) - v(xdut.pb) - fpb) gt 0.01*fpb) * win * time)
       let pb_ns = 1e9*(tl - t0v)
@@ -165,6 +174,15 @@ foreach run 1 2 3 4 5
         let pb_ns = 0
       end
       echo "pb_ns = $&pb_ns"
+      let fpc = v(vdd)[ifin] - v(xdut.pc)[ifin]
+      let tl = vecmax((abs(v(vdd) - v(xdut.pc) - fpc) gt 0.01*fpc) * win * time)
+      let pc_ns = 1e9*(tl - t0v)
+      if tl le t0v
+        let pc_ns = 0
+      end
+      echo "pc_ns = $&pc_ns"
+      let bias_ns = max(max(nb_ns, nc_ns), max(pb_ns, pc_ns))
+      echo "bias_ns = $&bias_ns"
       let fx = v(xdut.x)[ifin]
       let tl = vecmax((abs(v(xdut.x) - fx) gt 2e-3) * win * time)
       let x_ns = 1e9*(tl - t0v)
