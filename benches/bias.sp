@@ -50,7 +50,7 @@ save @m.xb.xpr2.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xb.xmnc.msky130_fd_pr__nfet
 save @m.xr.xijn.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xr.xijp.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xr.xm1.msky130_fd_pr__nfet_g5v0d10v5[id]
 tran 0.1n 12.2u 0 1n
 let nfail = 0
-* the core runs at 1/2 scale (2 x 7.5 uA); icore_ua is its branch current x 2, on the lines' scale: design 15 uA
+* the core runs at the lines' scale (2 x 15 uA); icore_ua is its branch current: design 15 uA
 let idesign = 15e-6
 let ipd = 1.0005e-6
 
@@ -65,10 +65,8 @@ meas tran inj_ramp find injr at=12u
 * core current (the NB diode's branch) and the unit currents, 4.5-4.9 us
 let icore = -1e9
 meas tran icore avg @m.xb.xm1.msky130_fd_pr__nfet_g5v0d10v5[id] from=4.5u to=4.9u
-let icore = 2*icore
 let icore_r = -1e9
 meas tran icore_r find @m.xr.xm1.msky130_fd_pr__nfet_g5v0d10v5[id] at=12u
-let icore_r = 2*icore_r
 let inu = -1e9
 meas tran inu avg i(v.xlb.vnu) from=4.5u to=4.9u
 let ipu = 1e9

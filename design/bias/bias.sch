@@ -6,8 +6,11 @@ S {}
 E {}
 T {bias: Texor constant-gm reference: beta-multiplier core, mirrored line drivers NB PB, cascode gates NC PC, start-up injector, power-down} 160 -420 0 0 0.7 0.7 {}
 T {NB/PB give 15 uA in the amplifier's n unit (W=4 L=1) and p unit (W=12 L=1); NC/PC put the W=4/W=12 L=1 cascodes' sources ~0.3 V from the rail.
-The core runs at 1/2 scale (2 x 7.5 uA, L = 3 um for matching) on small internal nodes (NI, PI): the 0.2-0.25 pF line loads sit outside its loop,
-on diode branches with one pole each. PD = 1: NB, NC, NI -> VSS; PB, PC, PI -> VDD; all off. Top: core and lines. Middle: start-up injector, whose
+The core runs at line scale (2 x 15 uA, L = 2.2 um) on small internal nodes (NI, PI): the 0.2-0.65 pF line loads sit outside its loop,
+on diode branches with one pole each. PD = 1: NB, NI, PC -> VSS; PB, PI, NC -> VDD; all off. Wake-up (design review R18): every line
+within 1 % of its value in ~50 ns at ss_3v0_m40: a core of twice the current on 0.55 x the gate area, and cascode lines that park on their
+conducting side (PC low, NC high) and reach their value through diodes with no series resistor, so each settles from the side where its
+diode pulls hardest, with a time constant C/gm of a few ns. Top: core and lines. Middle: start-up injector, whose
 links NI, PI and NB are the wires that cross between the two rows. Right: power-down. Bottom left: estimated loads.} 160 -370 0 0 0.35 0.35 {}
 C {iopin.sym} 160 0 0 1 {name=p1 lab=VDD}
 C {iopin.sym} 260 560 0 1 {name=p2 lab=VSS}
@@ -19,21 +22,19 @@ C {opin.sym} 200 230 0 1 {name=p7 lab=NC}
 C {opin.sym} 2540 250 0 0 {name=p8 lab=PC}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 920 0 0 {name=ipd W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 1200 0 0 {name=ind W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1080 360 0 0 {name=m1 W=2.5 L=3 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1480 360 0 0 {name=m2 W=10 L=3 nf=4 mult=1 ad=1.45 as=2.175 pd=11.16 ps=16.74 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {sky130_fd_pr/res_high_po.sym} 1500 460 2 0 {name=r1 W=1.41 L=95 mult=1 model=res_high_po spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1480 120 0 0 {name=p1 W=4 L=3 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1120 120 0 1 {name=p2 W=4 L=3 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2020 120 0 0 {name=pnb W=8 L=3 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1080 360 0 0 {name=m1 W=1.83 L=2.2 nf=1 mult=1 ad=0.5307 as=0.5307 pd=4.24 ps=4.24 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1480 360 0 0 {name=m2 W=7.32 L=2.2 nf=4 mult=1 ad=1.0614 as=1.5921 pd=8.48 ps=12.72 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/res_high_po.sym} 1500 460 2 0 {name=r1 W=1.41 L=67 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1480 120 0 0 {name=p1 W=2.93 L=2.2 nf=1 mult=1 ad=0.8497 as=0.8497 pd=6.44 ps=6.44 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1120 120 0 1 {name=p2 W=2.93 L=2.2 nf=1 mult=1 ad=0.8497 as=0.8497 pd=6.44 ps=6.44 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2020 120 0 0 {name=pnb W=2.93 L=2.2 nf=1 mult=1 ad=0.8497 as=0.8497 pd=6.44 ps=6.44 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2060 360 0 1 {name=dnb W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 720 360 0 1 {name=npb W=5 L=3 nf=2 mult=1 ad=0.725 as=1.45 pd=5.58 ps=11.16 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 720 360 0 1 {name=npb W=1.83 L=2.2 nf=1 mult=1 ad=0.5307 as=0.5307 pd=4.24 ps=4.24 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 680 120 0 0 {name=dpb W=12 L=1 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 320 120 0 1 {name=pnc W=4.5 L=1 nf=1 mult=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 280 360 0 0 {name=mnc W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {sky130_fd_pr/res_high_po.sym} 300 460 2 0 {name=rnc W=0.69 L=90 mult=1 model=res_high_po spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2420 360 0 0 {name=npc W=1.7 L=1 nf=1 mult=1 ad=0.493 as=0.493 pd=3.98 ps=3.98 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2420 120 0 0 {name=ppc W=6 L=1 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {sky130_fd_pr/res_high_po.sym} 2440 40 2 0 {name=rpc W=0.69 L=107 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 320 120 0 1 {name=pnc W=9 L=1 nf=1 mult=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 280 360 0 0 {name=mnc W=1.3 L=2 nf=1 mult=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2420 360 0 0 {name=npc W=6.8 L=1 nf=1 mult=1 ad=1.972 as=1.972 pd=14.18 ps=14.18 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2420 120 0 0 {name=ppc W=9 L=2 nf=1 mult=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 140 1200 0 0 {name=ns W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 140 920 0 0 {name=pr1 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 140 1040 0 0 {name=pr2 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
@@ -48,9 +49,9 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1580 1200 0 0 {name=ijn W=1 L=4 nf=1 mult=1 
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 880 460 0 1 {name=cni W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1740 120 0 0 {name=cpi W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2380 1200 0 0 {name=cnb W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2620 1200 0 0 {name=cnc W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2620 1200 0 0 {name=cnc W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2380 920 0 0 {name=cpb W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2620 920 0 0 {name=cpc W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2620 920 0 0 {name=cpc W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 N 160 0 2440 0 {lab=VDD}
 N 260 560 860 560 {lab=VSS}
 N 1100 560 1500 560 {lab=VSS}
@@ -73,18 +74,22 @@ N 300 360 400 360 {lab=VSS}
 C {lab_pin.sym} 400 360 0 1 {name=l4 sig_type=std_logic lab=VSS}
 N 300 390 300 430 {lab=SNC}
 C {lab_wire.sym} 300 415 0 1 {name=l5 sig_type=std_logic lab=SNC}
-N 320 460 420 460 {lab=VSS}
-C {lab_pin.sym} 420 460 0 1 {name=l6 sig_type=std_logic lab=VSS}
 N 300 490 300 560 {lab=VSS}
-T {Xpnc: ~0.4 p unit on PB: ~7 uA (p narrow-width
-effect: +10 % per um here); from the line, not the
-core, so a start-up overshoot reaches NC filtered} 20 -110 0 0 0.25 0.25 {layer=4}
-T {Xmnc: half an n unit at ~half
-current: the cascode's Vgs,
-body effect included} 20 250 0 0 0.25 0.25 {layer=4}
-T {Xrnc: ~42 kohm: 0.30 V at tt; same poly as R1,
-so I x R tracks the units' Vov (0.21-0.42 V
-over corners)} 20 590 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 280 460 0 0 {name=snc W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {lab_pin.sym} 260 460 0 0 {name=l6 sig_type=std_logic lab=PDB}
+N 300 460 340 460 {lab=VSS}
+C {lab_pin.sym} 340 460 0 1 {name=l200 sig_type=std_logic lab=VSS}
+T {Xpnc: ~0.8 p unit on PB: ~13 uA; from the line,
+not the core, so a start-up overshoot reaches NC
+filtered; twice the old 7 uA halves NC's 1/gm} 20 -110 0 0 0.25 0.25 {layer=4}
+T {Xmnc: W/L = 0.65 at ~13 uA: a Vgs
+0.3 V above the cascodes' (their Vov
+plus the margin), body effect
+included; no series resistor, so
+NC's impedance is 1/gm alone} 20 250 0 0 0.25 0.25 {layer=4}
+T {Xsnc: opens NC's diode in power-down,
+when Xcnc holds NC at VDD (the old
+42 kohm IR drop was NC's slow pole)} 20 590 0 0 0.25 0.25 {layer=4}
 T {--- PB: line driver} 560 -170 0 0 0.4 0.4 {layer=4}
 N 700 90 700 0 {lab=VDD}
 N 700 120 800 120 {lab=VDD}
@@ -103,8 +108,7 @@ N 1000 360 1040 360 {lab=NI}
 N 700 390 700 560 {lab=VSS}
 T {Xdpb: = the p unit, diode:
 PB gives 15 uA in a unit} 560 -110 0 0 0.25 0.25 {layer=4}
-T {Xnpb: 2 x M1 as
-fingers: 15 uA
+T {Xnpb: = M1: 15 uA
 out of PB} 560 420 0 0 0.25 0.25 {layer=4}
 N 860 430 860 360 {lab=NI}
 N 900 460 920 460 {lab=PD}
@@ -113,9 +117,11 @@ N 860 460 760 460 {lab=VSS}
 C {lab_pin.sym} 760 460 0 0 {name=l10 sig_type=std_logic lab=VSS}
 N 860 490 860 560 {lab=VSS}
 T {Xcni: NI -> VSS in power-down:
-core and x2 copies off} 780 500 0 0 0.25 0.25 {layer=4}
-T {--- beta-multiplier core, 2 x 7.5 uA (1/2 of a line): L = 3 um, large Vov:
-speed goes as Vov/L^2, mismatch as 1/(L sqrt(I))} 960 -170 0 0 0.4 0.4 {layer=4}
+core and copies off} 780 500 0 0 0.25 0.25 {layer=4}
+T {--- beta-multiplier core, 2 x 15 uA (= a line): L = 2.2 um, large Vov:
+speed goes as Vov/L^2, mismatch as 1/(L sqrt(I)); from 2 x 7.5 uA at
+L = 3 um: 2.6 x faster (R18), the same current mismatch; L = 2 um
+sits on the model's bin edge (the core ran at 3 x at ff_3v6_m40)} 960 -170 0 0 0.4 0.4 {layer=4}
 N 1100 90 1100 0 {lab=VDD}
 N 1100 120 1000 120 {lab=VDD}
 C {lab_pin.sym} 1000 120 0 0 {name=l11 sig_type=std_logic lab=VDD}
@@ -131,7 +137,7 @@ N 1100 360 1200 360 {lab=VSS}
 C {lab_pin.sym} 1200 360 0 1 {name=l13 sig_type=std_logic lab=VSS}
 N 1100 390 1100 560 {lab=VSS}
 T {Xp2: 1:1 mirror into M1} 960 -60 0 0 0.25 0.25 {layer=4}
-T {Xm1: n diode: Vov ~0.6 V at tt, so I*R is
+T {Xm1: n diode: Vov ~0.8 V at tt, so I*R is
 large against Vth mismatch; small W*L
 keeps NI fast} 960 590 0 0 0.25 0.25 {layer=4}
 N 1500 90 1500 0 {lab=VDD}
@@ -154,11 +160,11 @@ C {lab_wire.sym} 1500 415 0 1 {name=l17 sig_type=std_logic lab=S2}
 N 1520 460 1560 460 {lab=VSS}
 C {lab_pin.sym} 1560 460 0 1 {name=l18 sig_type=std_logic lab=VSS}
 N 1500 490 1500 560 {lab=VSS}
-T {Xp1: p diode, L = 3 um} 1300 -60 0 0 0.25 0.25 {layer=4}
+T {Xp1: p diode, L = 2.2 um} 1300 -60 0 0 0.25 0.25 {layer=4}
 T {Xm2: K = 4 fingers of M1; body at VSS
 (a body tied to its source gave a second
 stable state near 1/3 of design)} 1240 590 0 0 0.25 0.25 {layer=4}
-T {Xr1: sets I = 7.5 uA at tt} 1540 500 0 0 0.25 0.25 {layer=4}
+T {Xr1: sets I = 15 uA at tt} 1540 500 0 0 0.25 0.25 {layer=4}
 N 1760 90 1760 0 {lab=VDD}
 N 1760 120 1860 120 {lab=VDD}
 C {lab_pin.sym} 1860 120 0 1 {name=l19 sig_type=std_logic lab=VDD}
@@ -187,15 +193,17 @@ N 2100 360 2080 360 {lab=NB}
 N 2040 360 1940 360 {lab=VSS}
 C {lab_pin.sym} 1940 360 0 0 {name=l22 sig_type=std_logic lab=VSS}
 N 2040 390 2040 560 {lab=VSS}
-T {Xpnb: 2 x P1 as fingers:
+T {Xpnb: = P1:
 15 uA into NB} 1900 -110 0 0 0.25 0.25 {layer=4}
 T {Xdnb: = the n unit, diode:
 NB gives 15 uA in a unit;
 gm/C sets NB's pole} 1900 420 0 0 0.25 0.25 {layer=4}
 T {--- PC: cascode replica} 2300 -170 0 0 0.4 0.4 {layer=4}
 N 2440 10 2440 0 {lab=VDD}
-N 2460 40 2540 40 {lab=VSS}
-C {lab_pin.sym} 2540 40 0 1 {name=l23 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2420 40 0 0 {name=spc W=8 L=0.5 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {lab_pin.sym} 2400 40 0 0 {name=l23 sig_type=std_logic lab=PD}
+N 2440 40 2540 40 {lab=VDD}
+C {lab_pin.sym} 2540 40 0 1 {name=l201 sig_type=std_logic lab=VDD}
 N 2440 70 2440 90 {lab=SPC}
 C {lab_wire.sym} 2440 82 0 1 {name=l24 sig_type=std_logic lab=SPC}
 N 2440 120 2540 120 {lab=VDD}
@@ -211,14 +219,20 @@ N 2400 360 2100 360 {lab=NB}
 N 2440 360 2540 360 {lab=VSS}
 C {lab_pin.sym} 2540 360 0 1 {name=l26 sig_type=std_logic lab=VSS}
 N 2440 390 2440 560 {lab=VSS}
-T {Xrpc: ~50 kohm: 0.31 V at tt
-(0.18-0.47 V over corners)} 2300 -110 0 0 0.25 0.25 {layer=4}
-T {Xppc: half a p unit at ~half
-current, body at VDD as the
-cascode's} 2580 140 0 0 0.25 0.25 {layer=4}
-T {Xnpc: ~0.43 n unit on NB:
-~6.5 uA, from the line
-as Xpnc} 2300 420 0 0 0.25 0.25 {layer=4}
+T {Xspc: opens PC's diode in power-down,
+when Xcpc holds PC at VSS; ~1 kohm on
+(the old 50 kohm IR drop was PC's
+80 ns pole at ss_3v0_m40)} 2300 -110 0 0 0.25 0.25 {layer=4}
+T {Xppc: W/L = 4.5 at ~30 uA: a Vsg
+0.3 V above the cascodes' (their
+Vov plus the margin); body at VDD
+as the cascode's; no resistor:
+PC's impedance is 1/gm alone} 2580 140 0 0 0.25 0.25 {layer=4}
+T {Xnpc: 1.7 n units on NB:
+~29 uA, from the line as
+Xpnc; PC carries 0.65 pF of
+cascode gates: 4 x the old
+current for a C/gm of ~5 ns} 2300 420 0 0 0.25 0.25 {layer=4}
 N 1000 360 1000 740 {lab=NI}
 N 1000 740 1080 740 {lab=NI}
 N 1080 740 1080 980 {lab=NI}
@@ -233,7 +247,7 @@ T {--- start-up injector (R8)
 level-enabled by PD = 0, off once the core
 runs above ~1/4 of its design current.
 Y: a 1/4 copy of the NB line's current (the
-core current x 2 / 4) against a ~0.8 uA p
+core current / 4) against a ~0.8 uA p
 reference. Core off: Y high; core above
 ~1/4: Y low. ENB = NAND(Y, PDB) drives a
 p injector into NI, EN = not ENB an n
@@ -353,7 +367,7 @@ N 2120 1060 2240 1060 {lab=PDB}
 N 2120 1200 2220 1200 {lab=VSS}
 C {lab_pin.sym} 2220 1200 0 1 {name=l56 sig_type=std_logic lab=VSS}
 N 2120 1230 2120 1300 {lab=VSS}
-T {Xipd: drives three p clamp gates and the NAND: small
+T {Xipd: drives three p clamp gates, Xsnc and the NAND: small
 Xind: half the p width: threshold near mid-rail} 1960 1400 0 0 0.25 0.25 {layer=4}
 N 2400 890 2400 800 {lab=VDD}
 N 2360 920 2340 920 {lab=PDB}
@@ -363,14 +377,12 @@ C {lab_pin.sym} 2500 920 0 1 {name=l58 sig_type=std_logic lab=VDD}
 N 2400 950 2400 990 {lab=PB}
 N 2400 990 2460 990 {lab=PB}
 C {lab_pin.sym} 2460 990 0 1 {name=l59 sig_type=std_logic lab=PB}
-N 2640 890 2640 800 {lab=VDD}
-N 2600 920 2580 920 {lab=PDB}
-C {lab_pin.sym} 2580 920 0 0 {name=l60 sig_type=std_logic lab=PDB}
-N 2640 920 2740 920 {lab=VDD}
-C {lab_pin.sym} 2740 920 0 1 {name=l61 sig_type=std_logic lab=VDD}
-N 2640 950 2640 990 {lab=PC}
-N 2640 990 2700 990 {lab=PC}
-C {lab_pin.sym} 2700 990 0 1 {name=l62 sig_type=std_logic lab=PC}
+N 2600 920 2580 920 {lab=PD}
+C {lab_pin.sym} 2580 920 0 0 {name=l60 sig_type=std_logic lab=PD}
+N 2640 920 2740 920 {lab=VSS}
+C {lab_pin.sym} 2740 920 0 1 {name=l61 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2640 890 0 1 {name=l62 sig_type=std_logic lab=PC}
+C {lab_pin.sym} 2640 950 0 1 {name=l202 sig_type=std_logic lab=VSS}
 N 2400 1170 2400 1130 {lab=NB}
 N 2400 1130 2460 1130 {lab=NB}
 C {lab_pin.sym} 2460 1130 0 1 {name=l63 sig_type=std_logic lab=NB}
@@ -379,17 +391,17 @@ C {lab_pin.sym} 2340 1200 0 0 {name=l64 sig_type=std_logic lab=PD}
 N 2400 1200 2500 1200 {lab=VSS}
 C {lab_pin.sym} 2500 1200 0 1 {name=l65 sig_type=std_logic lab=VSS}
 N 2400 1230 2400 1300 {lab=VSS}
-N 2640 1170 2640 1130 {lab=NC}
-N 2640 1130 2700 1130 {lab=NC}
-C {lab_pin.sym} 2700 1130 0 1 {name=l66 sig_type=std_logic lab=NC}
-N 2600 1200 2580 1200 {lab=PD}
-C {lab_pin.sym} 2580 1200 0 0 {name=l67 sig_type=std_logic lab=PD}
-N 2640 1200 2740 1200 {lab=VSS}
-C {lab_pin.sym} 2740 1200 0 1 {name=l68 sig_type=std_logic lab=VSS}
-N 2640 1230 2640 1300 {lab=VSS}
-T {Xcpb, Xcpc: PB, PC -> VDD
-Xcnb, Xcnc: NB, NC -> VSS} 2340 1400 0 0 0.25 0.25 {layer=4}
-T {--- estimated loads (issue 6, item 1): wire-load and well-junction estimates, not devices of the cell; they go when the cell is drawn and extracted.
+N 2600 1200 2580 1200 {lab=PDB}
+C {lab_pin.sym} 2580 1200 0 0 {name=l67 sig_type=std_logic lab=PDB}
+N 2640 1200 2740 1200 {lab=VDD}
+C {lab_pin.sym} 2740 1200 0 1 {name=l68 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2640 1170 0 1 {name=l66 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2640 1230 0 1 {name=l203 sig_type=std_logic lab=NC}
+T {Xcpb: PB -> VDD, Xcnb: NB -> VSS
+Xcpc: PC -> VSS, Xcnc: NC -> VDD
+(cascodes park on, their mirror
+devices off: no path)} 2340 1400 0 0 0.25 0.25 {layer=4}
+T {--- estimated loads (the estimate rule, doc/estimates.md): wire-load and well-junction estimates, not devices of the cell; they go when the cell is drawn and extracted.
 Wire: 0.15 fF per um of route (the architecture's ~0.1 fF/um on metal 1 or 2 over field, +50 % beside a neighbour); inside the cell 10 um of route per device
 terminal on the net (gate, drain or source; bulk ties not counted; a resistor's two ends) = 1.5 fF per terminal, to VSS. VDD and VSS carry none; the port
 nets count their terminals inside the cell only (the routes between cells are in the top). Well junctions: none, bias has no isolated well (p bodies at VDD,
@@ -457,23 +469,23 @@ C {lab_pin.sym} 1190 1740 0 0 {name=l84 sig_type=std_logic lab=VSS}
 T {wire: 4 terminals
 Xnpc d, Xppc d g,
 Xcpc d} 1150 1760 0 0 0.2 0.2 {layer=4}
-C {capa.sym} 1360 1680 0 0 {name=Cw_PD m=1 value=7.5f}
+C {capa.sym} 1360 1680 0 0 {name=Cw_PD m=1 value=9.0f}
 N 1360 1650 1360 1620 {lab=PD}
 C {lab_pin.sym} 1360 1620 0 0 {name=l85 sig_type=std_logic lab=PD}
 N 1360 1710 1360 1740 {lab=VSS}
 C {lab_pin.sym} 1360 1740 0 0 {name=l86 sig_type=std_logic lab=VSS}
-T {wire: 5 terminals
+T {wire: 6 terminals
 Xipd g, Xind g, Xcni g,
-Xcnb g, Xcnc g} 1320 1760 0 0 0.2 0.2 {layer=4}
-C {capa.sym} 1530 1680 0 0 {name=Cw_PDB m=1 value=10.5f}
+Xcnb g, Xcpc g, Xspc g} 1320 1760 0 0 0.2 0.2 {layer=4}
+C {capa.sym} 1530 1680 0 0 {name=Cw_PDB m=1 value=12.0f}
 N 1530 1650 1530 1620 {lab=PDB}
 C {lab_pin.sym} 1530 1620 0 0 {name=l87 sig_type=std_logic lab=PDB}
 N 1530 1710 1530 1740 {lab=VSS}
 C {lab_pin.sym} 1530 1740 0 0 {name=l88 sig_type=std_logic lab=VSS}
-T {wire: 7 terminals
+T {wire: 8 terminals
 Xipd d, Xind d, Xa2 g,
 Xa4 g, Xcpi g, Xcpb g,
-Xcpc g} 1490 1760 0 0 0.2 0.2 {layer=4}
+Xcnc g, Xsnc g} 1490 1760 0 0 0.2 0.2 {layer=4}
 C {capa.sym} 1700 1680 0 0 {name=Cw_PI m=1 value=10.5f}
 N 1700 1650 1700 1620 {lab=PI}
 C {lab_pin.sym} 1700 1620 0 0 {name=l89 sig_type=std_logic lab=PI}
@@ -502,14 +514,14 @@ C {lab_pin.sym} 2210 1620 0 0 {name=l95 sig_type=std_logic lab=SNC}
 N 2210 1710 2210 1740 {lab=VSS}
 C {lab_pin.sym} 2210 1740 0 0 {name=l96 sig_type=std_logic lab=VSS}
 T {wire: 2 terminals
-Xmnc s, Xrnc end} 2170 1760 0 0 0.2 0.2 {layer=4}
+Xmnc s, Xsnc d} 2170 1760 0 0 0.2 0.2 {layer=4}
 C {capa.sym} 2380 1680 0 0 {name=Cw_SPC m=1 value=3.0f}
 N 2380 1650 2380 1620 {lab=SPC}
 C {lab_pin.sym} 2380 1620 0 0 {name=l97 sig_type=std_logic lab=SPC}
 N 2380 1710 2380 1740 {lab=VSS}
 C {lab_pin.sym} 2380 1740 0 0 {name=l98 sig_type=std_logic lab=VSS}
 T {wire: 2 terminals
-Xppc s, Xrpc end} 2340 1760 0 0 0.2 0.2 {layer=4}
+Xppc s, Xspc d} 2340 1760 0 0 0.2 0.2 {layer=4}
 C {capa.sym} 2550 1680 0 0 {name=Cw_Y m=1 value=6.0f}
 N 2550 1650 2550 1620 {lab=Y}
 C {lab_pin.sym} 2550 1620 0 0 {name=l99 sig_type=std_logic lab=Y}
