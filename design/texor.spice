@@ -14,6 +14,11 @@ xyx VDD VSS VINP X DRP DRN NB PB PC PD PDB ccii_yx
 xz VDD VSS DRP DRN Z NB NC PC PD PDB ccii_z
 * output follower: Z to VOUT, class-AB
 xob VDD VSS Z VOUT NB PB PD PDB outbuf
+* Deep n-well to substrate junction of the drawn outbuf (two isolated p-wells, B and
+* OUT, each in its deep n-well tied to VDD; drawn total 465 um^2, 122 um from
+* layout/outbuf.tcl). Magic extracts this junction as capacitance only, so the kit's
+* diode for its leakage stands here.
+xddn_ob VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=465 perim=122
 * feedback network: Rf (VOUT-X), Rg1 (X-VREF), Rg2 + switch (X-VREF) for +4
 xfb VDD VSS VOUT X VREF GAIN4 fbnet
 * Deep n-well to substrate junction of the drawn ccii_yx (three isolated

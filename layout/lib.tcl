@@ -320,8 +320,8 @@ proc draw_cell {cell} {
                 bx $d1 $d2 $d3 $d4
                 sky130::mvdeep_nwell_draw
                 set dw [expr {$d3 - $d1}]; set dh [expr {$d4 - $d2}]
-                puts [format "core.tcl: %s deep n-well at %s: %.2f x %.2f um, area %.1f um2, perimeter %.1f um" \
-                    $cell $body $dw $dh [expr {$dw*$dh}] [expr {2*($dw+$dh)}]]
+                puts [format "%s: %s deep n-well at %s: %.2f x %.2f um, area %.1f um2, perimeter %.1f um" \
+                    [file tail [info script]] $cell $body $dw $dh [expr {$dw*$dh}] [expr {2*($dw+$dh)}]]
                 set ly [expr {$d2 - 0.03}]
                 foreach tx [list [expr {$d1 + 0.35}] [expr {$d3 - 0.35}]] {
                     mcon $tx $ly
@@ -477,4 +477,34 @@ proc draw_cells {cells} {
 # "W x H um" of a bounding box in internal units
 proc bbox_um {b} {
     return "[expr {([lindex $b 2]-[lindex $b 0])/200.0}] x [expr {([lindex $b 3]-[lindex $b 1])/200.0}] um"
+}
+
+# A port of the schematic that no device of the cell uses: a bare metal1 pad for each,
+# labelled and made a port after the drawn ones, one channel pitch outside the cell on
+# its channel side, at its top edge, one pitch apart. Call in build/layout after
+# draw_cells with the cell's bounding box (internal units); rewrites CELL.mag and
+# CELL.gds and returns the new bounding box.
+proc unused_ports {cell nets bb} {
+    global G side ports
+    if {$nets eq {}} { return $bb }
+    load $cell
+    snap internal
+    lassign $bb x1 y1 x2 y2
+    set idx [llength $ports($cell)]
+    set k 0
+    foreach n $nets {
+        if {$side($cell) eq "right"} { set x [expr {$x2/200.0 + 0.6 + $G(chan)*$k}] } else { set x [expr {$x1/200.0 - 0.6 - $G(chan)*$k}] }
+        set y [expr {$y2/200.0 - 0.2}]
+        rect metal1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        label $n c metal1
+        port make [incr idx]
+        incr k
+    }
+    select clear
+    select top cell
+    expand
+    set bb [box values]
+    writeall force
+    gds write $cell.gds
+    return $bb
 }

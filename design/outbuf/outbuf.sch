@@ -24,7 +24,6 @@ the top's instance line.} -480 100 0 0 0.25 0.25 {}
 N -160 -420 120 -420 {lab=VDD}
 N 120 -420 150 -420 {lab=VDD}
 N 150 -420 720 -420 {lab=VDD}
-N 720 -420 1100 -420 {lab=VDD}
 N -160 420 120 420 {lab=VSS}
 N 120 420 150 420 {lab=VSS}
 N 150 420 280 420 {lab=VSS}
@@ -32,7 +31,6 @@ N 280 420 310 420 {lab=VSS}
 N 310 420 420 420 {lab=VSS}
 N 420 420 450 420 {lab=VSS}
 N 450 420 720 420 {lab=VSS}
-N 720 420 1100 420 {lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 -320 0 0 {name=MIA W=44 L=1 nf=1 mult=1 ad=12.76 as=12.76 pd=88.58 ps=88.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 N 120 -420 120 -350 {lab=VDD}
 N 120 -320 150 -320 {lab=VDD}
@@ -159,101 +157,8 @@ T {Power-down (PD = 1): SA, SB and SZ park A, B and Z at OUT, so
 MLP, MLN, MON and MOP sit at Vgs = 0; SN holds NS at VSS and PB
 at VDD turns MIA off: no path from OUT to a rail. SA, SB, SZ, SN
 1/0.5: leakage only, no speed asked of them.} -130 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 1100 0 0 0 {name=DDN model=model__parasitic__diode_ps2dn area=550 perim=110 spiceprefix=X}
-N 1100 -420 1100 -30 {lab=VDD}
-N 1100 30 1100 420 {lab=VSS}
-T {DDN: deep n-well under the isolated
-p-wells of MLN and MON (R1), to the
-substrate: the kit's ps2dn diode. Area
-550 um2, perimeter 110 um: the two
-p-wells (337 um2) with the margin of
-the first cut (x 1.6).} 1130 40 0 0 0.2 0.2 {}
-T {Wire-load and well-junction estimates (issue 6, item 1), not devices: ideal capacitors by the project's estimate rule, at the tt operating point.
-Wire: 0.15 fF per um of route, 10 um per device terminal on the net (1.5 fF each, bulk ties not counted), to VSS; VDD, VSS and NB carry none.
-Wells: nf = ceil(W / 10 um) fingers of w = W / nf, well (w + 3) x (nf L + (nf + 1) 0.6 + 3) um; C = cj A / (1 + Vr/pb)^mj + cjsw P / (1 + Vr/php)^mjsw
-(isolated p-well to deep n-well at VDD: 0.3824 fF/um2, 0.340, 0.588 V, 0.374 fF/um, 0.234, 0.535 V; n-well to substrate: 0.090, 0.451, 0.535, 0.582, 0.243, 0.535).
-They go when the cell is drawn and extracted.} 1150 500 0 0 0.25 0.25 {}
-C {capa.sym} 1200 720 0 0 {name=Cp_b m=1 value=25.4f}
-N 1200 690 1200 670 {lab=B}
-C {lab_pin.sym} 1200 670 0 0 {name=l20 sig_type=std_logic lab=B}
-N 1200 750 1200 770 {lab=VDD}
-C {lab_pin.sym} 1200 770 0 0 {name=l21 sig_type=std_logic lab=VDD}
-T {B to VDD, 25.4 fF: MLN's p-well
-(W 20, nf 2: 75 um2, 38 um), Vr 2.64 V} 1290 690 0 0 0.2 0.2 {}
-C {capa.sym} 1200 880 0 0 {name=Cp_out m=1 value=81.2f}
-N 1200 850 1200 830 {lab=OUT}
-C {lab_pin.sym} 1200 830 0 0 {name=l22 sig_type=std_logic lab=OUT}
-N 1200 910 1200 930 {lab=VDD}
-C {lab_pin.sym} 1200 930 0 0 {name=l23 sig_type=std_logic lab=VDD}
-T {OUT to VDD, 81.2 fF: MON's p-well
-(W 150, nf 15: 261 um2, 66 um), Vr 1.65 V} 1290 850 0 0 0.2 0.2 {}
-C {capa.sym} 1200 1040 0 0 {name=Cn_a m=1 value=29.8f}
-N 1200 1010 1200 990 {lab=A}
-C {lab_pin.sym} 1200 990 0 0 {name=l24 sig_type=std_logic lab=A}
-N 1200 1070 1200 1090 {lab=VSS}
-C {lab_pin.sym} 1200 1090 0 0 {name=l25 sig_type=std_logic lab=VSS}
-T {A to VSS, 29.8 fF: MLP's n-well
-(W 107, nf 11: 200 um2, 57 um), Vr 2.53 V} 1290 1010 0 0 0.2 0.2 {}
-C {capa.sym} 1200 1200 0 0 {name=Cn_out m=1 value=143.3f}
-N 1200 1170 1200 1150 {lab=OUT}
-C {lab_pin.sym} 1200 1150 0 0 {name=l26 sig_type=std_logic lab=OUT}
-N 1200 1230 1200 1250 {lab=VSS}
-C {lab_pin.sym} 1200 1250 0 0 {name=l27 sig_type=std_logic lab=VSS}
-T {OUT to VSS, 143.3 fF: MOP's n-well
-(W 800, nf 80: 1191 um2, 209 um), Vr 1.65 V} 1290 1170 0 0 0.2 0.2 {}
-C {capa.sym} 1650 720 0 0 {name=Cw_a m=1 value=6f}
-N 1650 690 1650 670 {lab=A}
-C {lab_pin.sym} 1650 670 0 0 {name=l30 sig_type=std_logic lab=A}
-N 1650 750 1650 770 {lab=VSS}
-C {lab_pin.sym} 1650 770 0 0 {name=l31 sig_type=std_logic lab=VSS}
-T {A, 6 fF: 4 terminals
-(MIA d, MLP s, MON g, SA d)} 1740 690 0 0 0.2 0.2 {}
-C {capa.sym} 1650 880 0 0 {name=Cw_b m=1 value=6f}
-N 1650 850 1650 830 {lab=B}
-C {lab_pin.sym} 1650 830 0 0 {name=l32 sig_type=std_logic lab=B}
-N 1650 910 1650 930 {lab=VSS}
-C {lab_pin.sym} 1650 930 0 0 {name=l33 sig_type=std_logic lab=VSS}
-T {B, 6 fF: 4 terminals
-(MLN s, MIB d, MOP g, SB d)} 1740 850 0 0 0.2 0.2 {}
-C {capa.sym} 1650 1040 0 0 {name=Cw_ns m=1 value=7.5f}
-N 1650 1010 1650 990 {lab=NS}
-C {lab_pin.sym} 1650 990 0 0 {name=l34 sig_type=std_logic lab=NS}
-N 1650 1070 1650 1090 {lab=VSS}
-C {lab_pin.sym} 1650 1090 0 0 {name=l35 sig_type=std_logic lab=VSS}
-T {NS, 7.5 fF: 5 terminals
-(MLP d, MBD d and g, MIB g, SN d)} 1740 1010 0 0 0.2 0.2 {}
-C {capa.sym} 1650 1200 0 0 {name=Cw_out m=1 value=7.5f}
-N 1650 1170 1650 1150 {lab=OUT}
-C {lab_pin.sym} 1650 1150 0 0 {name=l36 sig_type=std_logic lab=OUT}
-N 1650 1230 1650 1250 {lab=VSS}
-C {lab_pin.sym} 1650 1250 0 0 {name=l37 sig_type=std_logic lab=VSS}
-T {OUT, 7.5 fF: 5 terminals
-(MON s, MOP s, SA s, SB s, SZ s)} 1740 1170 0 0 0.2 0.2 {}
-C {capa.sym} 2050 720 0 0 {name=Cw_z m=1 value=4.5f}
-N 2050 690 2050 670 {lab=Z}
-C {lab_pin.sym} 2050 670 0 0 {name=l40 sig_type=std_logic lab=Z}
-N 2050 750 2050 770 {lab=VSS}
-C {lab_pin.sym} 2050 770 0 0 {name=l41 sig_type=std_logic lab=VSS}
-T {Z, 4.5 fF: 3 terminals
-(MLP g, MLN g, SZ d)} 2140 690 0 0 0.2 0.2 {}
-C {capa.sym} 2050 880 0 0 {name=Cw_pb m=1 value=1.5f}
-N 2050 850 2050 830 {lab=PB}
-C {lab_pin.sym} 2050 830 0 0 {name=l42 sig_type=std_logic lab=PB}
-N 2050 910 2050 930 {lab=VSS}
-C {lab_pin.sym} 2050 930 0 0 {name=l43 sig_type=std_logic lab=VSS}
-T {PB, 1.5 fF: 1 terminal
-(MIA g)} 2140 850 0 0 0.2 0.2 {}
-C {capa.sym} 2050 1040 0 0 {name=Cw_pd m=1 value=4.5f}
-N 2050 1010 2050 990 {lab=PD}
-C {lab_pin.sym} 2050 990 0 0 {name=l44 sig_type=std_logic lab=PD}
-N 2050 1070 2050 1090 {lab=VSS}
-C {lab_pin.sym} 2050 1090 0 0 {name=l45 sig_type=std_logic lab=VSS}
-T {PD, 4.5 fF: 3 terminals
-(SA g, SZ g, SN g)} 2140 1010 0 0 0.2 0.2 {}
-C {capa.sym} 2050 1200 0 0 {name=Cw_pdb m=1 value=1.5f}
-N 2050 1170 2050 1150 {lab=PDB}
-C {lab_pin.sym} 2050 1150 0 0 {name=l46 sig_type=std_logic lab=PDB}
-N 2050 1230 2050 1250 {lab=VSS}
-C {lab_pin.sym} 2050 1250 0 0 {name=l47 sig_type=std_logic lab=VSS}
-T {PDB, 1.5 fF: 1 terminal
-(SB g)} 2140 1170 0 0 0.2 0.2 {}
+T {Drawn (layout/outbuf.tcl): the cell's extraction carries its wire,
+well and junction capacitance, so it has no estimates here. The deep
+n-wells under MLN's and MON's isolated p-wells (R1) meet the substrate
+in a junction that Magic extracts as capacitance only: its kit diode
+stands in design/texor.spice (xddn_ob)} 1100 -120 0 0 0.25 0.25 {layer=4}
