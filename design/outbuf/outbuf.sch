@@ -7,7 +7,9 @@ E {}
 T {outbuf: translinear class-AB follower, Z -> OUT (Texor architecture, sections 2 and 3)
 Plain diamond follower: MLP lifts Z by a Vsg to A, MLN drops it by a Vgs to B; MON and MOP follow A and B to OUT.
 Loops: Vsg(MLP) + Vgs(MON) and Vgs(MLN) + Vsg(MOP) between Z and OUT set the output quiescent current by the ratio 7.5 on both sides.
-Quiescent at the operating point of the whole amplifier (tt_3v3_27 / ss_3v0_m40, op with MIA 44/1): output 365 / 159 uA, level shifters 52 + 63 / 29 + 24 uA.} -160 -640 0 0 0.35 0.35 {}
+Quiescent at the operating point of the whole amplifier (tt_3v3_27 / ss_3v0_m40, op, fingers as drawn): output 440 / 198 uA, level shifters 56 + 67 / 32 + 27 uA.
+nf: the fingers as drawn (layout/outbuf.tcl), about 10 um each. The kit's model reads a finger's width, and one finger of the whole W put MLN (20 um)
+and MON (150 um) at unlike thresholds: the schematic ran 13 % below the drawn cell's output current (388 against 440 uA at tt, op).} -160 -680 0 0 0.35 0.35 {}
 C {iopin.sym} -160 -420 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -160 420 0 1 {name=p2 lab=VSS}
 C {ipin.sym} -160 -200 0 0 {name=p3 lab=Z}
@@ -31,7 +33,7 @@ N 280 420 310 420 {lab=VSS}
 N 310 420 420 420 {lab=VSS}
 N 420 420 450 420 {lab=VSS}
 N 450 420 720 420 {lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 -320 0 0 {name=MIA W=44 L=1 nf=1 mult=1 ad=12.76 as=12.76 pd=88.58 ps=88.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 -320 0 0 {name=MIA W=44 L=1 nf=4 mult=1 ad=12.76 as=12.76 pd=88.58 ps=88.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 N 120 -420 120 -350 {lab=VDD}
 N 120 -320 150 -320 {lab=VDD}
 N 150 -320 150 -420 {lab=VDD}
@@ -47,7 +49,7 @@ N 120 -260 120 -230 {lab=A}
 C {lab_wire.sym} 120 -260 0 0 {name=l2 sig_type=std_logic lab=A}
 N 120 -260 580 -260 {lab=A}
 N 580 -260 680 -260 {lab=A}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 -200 0 0 {name=MLP W=107 L=0.5 nf=1 mult=1 ad=31.03 as=31.03 pd=214.58 ps=214.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 -200 0 0 {name=MLP W=107 L=0.5 nf=10 mult=1 ad=31.03 as=31.03 pd=214.58 ps=214.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 N 120 -200 150 -200 {lab=A}
 N 150 -200 150 -230 {lab=A}
 N 150 -230 120 -230 {lab=A}
@@ -65,7 +67,7 @@ N 120 260 120 290 {lab=NS}
 C {lab_wire.sym} 120 200 0 0 {name=l3 sig_type=std_logic lab=NS}
 N 120 200 280 200 {lab=NS}
 N 280 200 380 200 {lab=NS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 320 0 0 {name=MBD W=75 L=0.5 nf=1 mult=1 ad=21.75 as=21.75 pd=150.58 ps=150.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 320 0 0 {name=MBD W=75 L=0.5 nf=6 mult=1 ad=21.75 as=21.75 pd=150.58 ps=150.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 N 80 320 60 320 {lab=NS}
 N 60 320 60 260 {lab=NS}
 N 60 260 120 260 {lab=NS}
@@ -83,7 +85,7 @@ N 0 20 30 20 {lab=VSS}
 C {lab_pin.sym} 30 20 0 1 {name=l5 sig_type=std_logic lab=VSS}
 N 0 50 0 80 {lab=OUT}
 C {lab_pin.sym} 0 80 0 0 {name=l6 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 -80 0 0 {name=MLN W=20 L=0.5 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 -80 0 0 {name=MLN W=20 L=0.5 nf=2 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 N 420 -110 420 -140 {lab=VDD}
 C {lab_pin.sym} 420 -140 0 0 {name=l7 sig_type=std_logic lab=VDD}
 N 420 -80 450 -80 {lab=B}
@@ -97,7 +99,7 @@ N 420 160 420 170 {lab=B}
 C {lab_wire.sym} 420 160 0 0 {name=l8 sig_type=std_logic lab=B}
 N 420 160 580 160 {lab=B}
 N 580 160 680 160 {lab=B}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 200 0 0 {name=MIB W=100 L=0.5 nf=1 mult=1 ad=29 as=29 pd=200.58 ps=200.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 200 0 0 {name=MIB W=100 L=0.5 nf=8 mult=1 ad=29 as=29 pd=200.58 ps=200.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 N 420 230 420 420 {lab=VSS}
 N 420 200 450 200 {lab=VSS}
 N 450 200 450 420 {lab=VSS}
@@ -113,7 +115,7 @@ N 280 320 310 320 {lab=VSS}
 N 310 320 310 420 {lab=VSS}
 N 240 320 220 320 {lab=PD}
 C {lab_pin.sym} 220 320 0 0 {name=l9 sig_type=std_logic lab=PD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 -260 0 0 {name=MON W=150 L=0.5 nf=1 mult=1 ad=43.5 as=43.5 pd=300.58 ps=300.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 -260 0 0 {name=MON W=150 L=0.5 nf=15 mult=1 ad=43.5 as=43.5 pd=300.58 ps=300.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 N 720 -420 720 -290 {lab=VDD}
 N 720 -260 750 -260 {lab=OUT}
 N 750 -260 750 -230 {lab=OUT}
@@ -127,7 +129,7 @@ N 720 -120 720 0 {lab=OUT}
 N 720 0 720 40 {lab=OUT}
 N 720 40 720 130 {lab=OUT}
 N 720 0 880 0 {lab=OUT}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 160 0 0 {name=MOP W=800 L=0.5 nf=1 mult=1 ad=232 as=232 pd=1600.58 ps=1600.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 160 0 0 {name=MOP W=800 L=0.5 nf=80 mult=1 ad=232 as=232 pd=1600.58 ps=1600.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 N 720 190 720 420 {lab=VSS}
 N 720 160 750 160 {lab=OUT}
 N 750 160 750 130 {lab=OUT}
