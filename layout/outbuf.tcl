@@ -47,11 +47,12 @@ set unused(outbuf) {NB}
 # so none can be interleaved; each sits beside its partners in a 2 x 2 square instead:
 #   row 3:  XMOP (n-well OUT)      | XMLP (n-well A)
 #   row 2:  XMLN (p-well B, DNW)   | XMON (p-well OUT, DNW)
-# like devices side by side in one row (same finger width and orientation), and each
-# level shifter facing across the row gap the output device that its node drives:
-# XMLP over XMON (node A), XMOP over XMLN (node B). Every well has its guard ring;
-# dummies end each matched segment. XMOP's other 60 fingers fill rows 4 and 5 in two
-# n-wells at OUT above it. The sink mirror XMBD / XMIB is common-centroid in row 1:
+# like devices side by side in one row (one orientation; 10 um fingers, XMLP's 10.7 as
+# its W allows), and each level shifter facing, across the row gap, the output device
+# that its node drives: XMLP over XMON (node A), XMLN under XMOP (node B). Every well has
+# its guard ring; dummies end each matched segment (XMON's 15 fingers are 8 | 7, so
+# that both ends reach a dummy at OUT). XMOP's other 60 fingers fill rows 4 and 5 in
+# two n-wells at OUT above it. The sink mirror XMBD / XMIB is common-centroid in row 1:
 # d IB BD IB BD IB BD IB d (a unit is two fingers on one drain). XMIA (A's source)
 # sits over XMLP in row 4. The channel is on the left, facing ccii_z, Z outermost.
 # ---------------------------------------------------------------------------

@@ -236,3 +236,15 @@ design/texor.spice; "extracted" means ccii_yx and ccii_z from layout/core.tcl.
     Fix: the bench starts rst_n and PD unknown, as before a power-on reset,
     and asserts them at 3 ns; the RTL was right (its clear is a level in
     the cells).
+30. **The drawn outbuf drew 31 uA more than its schematic**: power 3.94 mW
+    against 3.84 mW at tt_3v3_27 (`signoff sim signoff/texor.toml power
+    --corner tt_3v3_27 --samples 0`, 2026-12-25, outbuf extracted; the same
+    bench with the one-finger netlist of fe1950f for outbuf). Cause: the
+    schematic gave each device one finger of its whole W, and the kit's model
+    reads the width of a finger: XMLN (20 um) and XMON (150 um) sat at unlike
+    thresholds and the n loop ran below its width ratio (XMON 388 against
+    440 uA at tt, op). Drawn, both have 10 um fingers and the loop's ratio is
+    the widths' 7.5. Fix: the schematic carries nf as drawn, so schematic and
+    extraction agree (LVS matches); the quiescent current itself is left to
+    the power work (design review R19): the nominal row is met, 58 uW below
+    4 mW.
