@@ -11,7 +11,9 @@
 # Sizes: one line a device, as in layout/core.tcl. W is the schematic's total width
 # (um), nf the fingers, wf = W/nf the finger width that the generator draws (checked).
 # A width change is an edit of W and wf on the device's line: nf stays, so the
-# floorplan below stands. Fingers are about 10 um wide; the translinear pairs share
+# floorplan below stands (the deep n-well log line then gives the top's xddn_ob its
+# area). Where that moves a translinear pair's finger widths apart, change nf instead
+# and list the fingers in the floorplan. Fingers are about 10 um wide; the translinear pairs share
 # their finger: XMLN and XMON 10 um (2 and 15 fingers, ratio 7.5), XMLP 10.7 and XMOP
 # 10 um (10 and 80 fingers). The sink mirror XMBD : XMIB = 3 : 4 is 6 : 8 fingers of
 # 12.5 um. XMIA's 44 um is 4 x 11 at L = 1. The power-down switches are one finger.
