@@ -97,7 +97,7 @@ core-png: core-layout
 plots: core-layout
 	tclsh doc/plots/plots.tcl $(FIRST_CORNER)
 
-# the crossings (issue 6, item 6), once and outside CI: each block's short benches
+# the crossings (doc/crossings.md), once and outside CI: each block's short benches
 # at slow-cold-high, fast-hot-low and passives against transistors; doc/crossings.md
 # records what ran. The wake bench is left out: its alive guard knows the design
 # current only at the locked corners.

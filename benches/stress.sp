@@ -1,10 +1,18 @@
-Texor: settling with twice the estimated capacitance at X, DRP and DRN (Texor design review, finding R12)
+Texor: settling with twice the estimated capacitance at X, DRP and DRN (Texor design review, findings R12, R20)
 * The specification's fixture; added at the top-level nets, inside the texor
 * instance: twice the estimated capacitance of the schematic with its estimates
-* (issue 6, item 1): X 76 fF (route 9, ccii_yx wire 9, p-well 28, n-well 26,
-* fbnet wire 4.5) -> 153 fF; DRP and DRN 7.5 fF each (route 3, wire 4.5) -> 15 fF.
-* The same capacitance is added to the extracted core: it is the margin for the
-* layout. 100 mV step at VINP (1 ns edges) up at 300 ns, down at 700 ns; gain +2,
+* (the estimate rule, doc/estimates.md): X 76 fF (route 9, ccii_yx wire 9,
+* p-well 28, n-well 26, fbnet wire 4.5) -> 153 fF; DRP and DRN 7.5 fF each
+* (route 3, wire 4.5) -> 15 fF. The same capacitance is added to the extracted
+* core: it is the margin for the layout.
+* Isolated p-wells (design review R20): the extraction gives each p-well's
+* junction to its deep n-well as an overlap capacitance of about half the kit's
+* junction value. The part it leaves out is added from the well's net to VDD
+* (the deep n-well): the kit's value at the tt operating point (doc/estimates.md,
+* table of values) less the extracted one (the tt extraction, 2026-12-25):
+* ccii_yx B 18.4 - 11.7 = 6.7 fF, T 103.8 - 58.5 = 45.3 fF; outbuf B 25.4 - 17.6
+* = 7.8 fF, OUT (the top's VOUT) 81.2 - 65.2 = 16 fF. (X's is inside its doubled load.)
+* 100 mV step at VINP (1 ns edges) up at 300 ns, down at 700 ns; gain +2,
 * then +4. overshoot_pct2/4: the larger of the two directions' peaks beyond the
 * final value (as in the step bench); x_pp_mv2/4: the larger of X's peak-to-peak
 * excursions in the late windows 550 to 700 ns and 950 to 1100 ns.
@@ -23,6 +31,10 @@ xdut  vdd 0 vinp vref vout pd g4 texor
 CSX   xdut.x   0 153f
 CSP   xdut.drp 0 15f
 CSN   xdut.drn 0 15f
+CJB   xdut.xyx.b  vdd 6.7f
+CJT   xdut.xyx.t  vdd 45.3f
+CJOB  xdut.xob.b  vdd 7.8f
+CJOO  vout vdd 16f
 
 .control
 set num_threads=1

@@ -26,8 +26,8 @@ xfb VDD VSS VOUT X VREF GAIN4 fbnet
 * 644 um^2, 168 um from layout/core.tcl). Magic extracts this junction as
 * capacitance only, so the kit's diode for its leakage stands here.
 xddn_yx VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=644 perim=168
-* Inter-cell route estimates (Texor architecture, section 2, floorplan; issue 6,
-* item 1). Rule: 0.15 fF per um of route (~0.1 fF/um on metal 1 or 2 over
+* Inter-cell route estimates (Texor architecture, section 2, floorplan; the
+* estimate rule, doc/estimates.md). Rule: 0.15 fF per um of route (~0.1 fF/um on metal 1 or 2 over
 * field, +50 % beside a neighbour), to VSS. These stay when cells are drawn.
 cw_x    X    VSS 9f    $ ccii_yx to fbnet (Rf, Rg1, Rg2): 60 um
 cw_drp  DRP  VSS 3f    $ ccii_yx to ccii_z across the shared edge: 20 um

@@ -165,7 +165,7 @@ R4: three recorded attempts (zx bench, all corners, dev configuration, 2026-12-2
 
 Analysis (2026-12-24): Zx's inductance is Rx_open / w_u. 150 nH needs w_u above
 about 430 MHz while the loop's next poles lie near 0.7 to 1.2 GHz, so the
-budgets could not both be met at that current. Issue 6 then judged the loop
+budgets could not both be met at that current. The revised architecture then judged the loop
 with its real loads (R12, R15): the in-amplifier margin and the stress rows
 are met, the zx bench's ideal-drain margin and the |Zx| and inductance
 budgets stay pending with their figures (signoff/pending).

@@ -39,14 +39,14 @@ set sizes {
   {ccii_yx XSG   n    1     0.5  1   1      G    PD   X    VSS}
   {ccii_z  XMFP  p    60    0.5  12  5      DRP  GP   VDD  VDD}
   {ccii_z  XMCP  p    24    1    2   12     GP   PC   DRP  VDD}
-  {ccii_z  XMSN  n    8     1    1   8      GP   NB   VSS  VSS}
+  {ccii_z  XMSN  n    6     1    1   6      GP   NB   VSS  VSS}
   {ccii_z  XMZP  p    60    0.5  12  5      ZP   GP   VDD  VDD}
   {ccii_z  XMZPC p    82    1    8   10.25  Z    PC   ZP   VDD}
   {ccii_z  XMFN  n    20    0.5  4   5      DRN  GN   VSS  VSS}
   {ccii_z  XMCN  n    8     1    2   4      GN   NC   DRN  VSS}
   {ccii_z  XMSP  p    36    1    4   9      E4   PD1  VDD  VDD}
   {ccii_z  XMSPC p    36    1    4   9      GN   PC   E4   VDD}
-  {ccii_z  XMSN2 n    8     1    1   8      PD1  NB   VSS  VSS}
+  {ccii_z  XMSN2 n    6     1    1   6      PD1  NB   VSS  VSS}
   {ccii_z  XMPD  p    36    1    4   9      E3   PD1  VDD  VDD}
   {ccii_z  XMPDC p    36    1    4   9      PD1  PC   E3   VDD}
   {ccii_z  XMZN  n    20    0.5  4   5      ZN   GN   VSS  VSS}

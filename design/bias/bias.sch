@@ -27,13 +27,13 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1480 360 0 0 {name=m2 W=7.32 L=2.2 nf=4 mult
 C {sky130_fd_pr/res_high_po.sym} 1500 460 2 0 {name=r1 W=1.41 L=67 mult=1 model=res_high_po spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1480 120 0 0 {name=p1 W=2.93 L=2.2 nf=1 mult=1 ad=0.8497 as=0.8497 pd=6.44 ps=6.44 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1120 120 0 1 {name=p2 W=2.93 L=2.2 nf=1 mult=1 ad=0.8497 as=0.8497 pd=6.44 ps=6.44 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2020 120 0 0 {name=pnb W=2.93 L=2.2 nf=1 mult=1 ad=0.8497 as=0.8497 pd=6.44 ps=6.44 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2020 120 0 0 {name=pnb W=2.34 L=2.2 nf=1 mult=1 ad=0.6786 as=0.6786 pd=5.26 ps=5.26 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2060 360 0 1 {name=dnb W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 720 360 0 1 {name=npb W=1.83 L=2.2 nf=1 mult=1 ad=0.5307 as=0.5307 pd=4.24 ps=4.24 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 680 120 0 0 {name=dpb W=12 L=1 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 320 120 0 1 {name=pnc W=9 L=1 nf=1 mult=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 280 360 0 0 {name=mnc W=1.3 L=2 nf=1 mult=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2420 360 0 0 {name=npc W=6.8 L=1 nf=1 mult=1 ad=1.972 as=1.972 pd=14.18 ps=14.18 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2420 360 0 0 {name=npc W=8.5 L=1 nf=1 mult=1 ad=2.465 as=2.465 pd=17.58 ps=17.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2420 120 0 0 {name=ppc W=9 L=2 nf=1 mult=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 140 1200 0 0 {name=ns W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 140 920 0 0 {name=pr1 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
@@ -193,8 +193,9 @@ N 2100 360 2080 360 {lab=NB}
 N 2040 360 1940 360 {lab=VSS}
 C {lab_pin.sym} 1940 360 0 0 {name=l22 sig_type=std_logic lab=VSS}
 N 2040 390 2040 560 {lab=VSS}
-T {Xpnb: = P1:
-15 uA into NB} 1900 -110 0 0 0.25 0.25 {layer=4}
+T {Xpnb: 0.8 x P1: 12 uA into NB;
+every NB copy runs at 0.8 x the
+n unit's 15 uA (R19: power)} 1900 -110 0 0 0.25 0.25 {layer=4}
 T {Xdnb: = the n unit, diode:
 NB gives 15 uA in a unit;
 gm/C sets NB's pole} 1900 420 0 0 0.25 0.25 {layer=4}
@@ -228,7 +229,7 @@ T {Xppc: W/L = 4.5 at ~30 uA: a Vsg
 Vov plus the margin); body at VDD
 as the cascode's; no resistor:
 PC's impedance is 1/gm alone} 2580 140 0 0 0.25 0.25 {layer=4}
-T {Xnpc: 1.7 n units on NB:
+T {Xnpc: 2.1 n units on NB:
 ~29 uA, from the line as
 Xpnc; PC carries 0.65 pF of
 cascode gates: 4 x the old

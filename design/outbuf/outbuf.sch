@@ -67,17 +67,21 @@ N 120 260 120 290 {lab=NS}
 C {lab_wire.sym} 120 200 0 0 {name=l3 sig_type=std_logic lab=NS}
 N 120 200 280 200 {lab=NS}
 N 280 200 380 200 {lab=NS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 320 0 0 {name=MBD W=75 L=0.5 nf=6 mult=1 ad=21.75 as=21.75 pd=150.58 ps=150.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 320 0 0 {name=MBD W=150 L=1 nf=12 mult=1 ad=43.5 as=43.5 pd=300.58 ps=300.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 N 80 320 60 320 {lab=NS}
 N 60 320 60 260 {lab=NS}
 N 60 260 120 260 {lab=NS}
 N 120 350 120 420 {lab=VSS}
 N 120 320 150 320 {lab=VSS}
 N 150 320 150 420 {lab=VSS}
-T {MBD 75/0.5: the sink's diode, 3 : 4
-of MIB, carrying MLP's current; weak
-inversion, so MIB's Vdsat is ~42 mV
-at ss_3v0_m40.} -130 440 0 0 0.2 0.2 {}
+T {MBD 150/1: the sink's diode, 1 : 1
+with MIB, carrying MLP's current; weak
+inversion, so MIB's Vdsat is ~50 mV
+at ss_3v0_m40. L = 1: the copy ratio
+stays flat with drain voltage (at
+L = 0.5 it ran 1.22 at tt, 0.87 at
+ss_3v0_m40: 12 % more power at tt
+and less Rout margin at ss_3v0_m40).} -130 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -20 20 0 0 {name=SZ W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 N -40 20 -60 20 {lab=PD}
 C {lab_pin.sym} -60 20 0 0 {name=l4 sig_type=std_logic lab=PD}
@@ -99,7 +103,7 @@ N 420 160 420 170 {lab=B}
 C {lab_wire.sym} 420 160 0 0 {name=l8 sig_type=std_logic lab=B}
 N 420 160 580 160 {lab=B}
 N 580 160 680 160 {lab=B}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 200 0 0 {name=MIB W=100 L=0.5 nf=8 mult=1 ad=29 as=29 pd=200.58 ps=200.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 200 0 0 {name=MIB W=150 L=1 nf=12 mult=1 ad=43.5 as=43.5 pd=300.58 ps=300.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 N 420 230 420 420 {lab=VSS}
 N 420 200 450 200 {lab=VSS}
 N 450 200 450 420 {lab=VSS}

@@ -1,7 +1,7 @@
 # Texor: the crossings
 
-Issue 6, item 6: each block's short benches once at corners that cross the
-locked ones, outside CI, before the corners count as closed. Configuration:
+Each block's short benches once at corners that cross the locked ones,
+outside CI, before the corners count as closed. Configuration:
 `signoff/crossings.toml` (it includes signoff/texor.toml, so the cells,
 benches and rows are the same, with ccii_yx and ccii_z extracted from
 layout/core.tcl, and adds four corners of its own).

@@ -86,7 +86,7 @@ that showed them; "dev bench" means a short deck of the moment run through
     at ff_3v6_85 (dev configuration, all corners). Cause: the larger gate
     capacitance on GP/GN slows the sensors' own loops. Kept the original widths.
 
-## Parasitics and the shunt loop (issue 6)
+## Parasitics and the shunt loop (design review R12 to R15)
 
 Runs below: `signoff sim` on dev configurations of the cells at the stated
 step, all five corners unless one is named, 2026-12-24 and 25. "Estimates"
@@ -168,7 +168,7 @@ design/texor.spice; "extracted" means ccii_yx and ccii_z from layout/core.tcl.
     rule. Fix: the script widens the tap diffusion to 0.33 um and grows the
     n-well with it.
 22. **The extraction gives the isolated wells about a third to a half of the
-    kit's junction capacitance** (issue 6, item 11; design review R13).
+    kit's junction capacitance** (design review R13, R20).
     Magic charges 0.12 fF/um^2 of well area with no sidewall term. Drawn
     wells (read from the layout's GDS) and the kit's cj/cjsw at the tt bias:
     T 371 um^2, 81 um: 44.5 fF extracted against 98.8 fF (45 %); B 52 um^2,

@@ -1,7 +1,7 @@
 # Texor: wire-load and well-junction estimates
 
 The rule by which every schematic that is not drawn carries its parasitics
-(issue 6, item 1; design review R13). Each capacitor in a schematic or in
+(design review R13). Each capacitor in a schematic or in
 `design/texor.spice` says beside it which part of the rule gave it.
 
 ## The rule
