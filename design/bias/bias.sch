@@ -23,8 +23,8 @@ C {opin.sym} 2540 250 0 0 {name=p8 lab=PC}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 920 0 0 {name=ipd W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 1200 0 0 {name=ind W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1080 360 0 0 {name=m1 W=1.83 L=2.2 nf=1 mult=1 ad=0.5307 as=0.5307 pd=4.24 ps=4.24 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1480 360 0 0 {name=m2 W=7.32 L=2.2 nf=4 mult=1 ad=1.0614 as=1.5921 pd=8.48 ps=12.72 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {sky130_fd_pr/res_high_po.sym} 1500 460 2 0 {name=r1 W=1.41 L=67 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1480 360 0 0 {name=m2 W=13.3 L=1 nf=4 mult=1 ad=1.9285 as=2.8928 pd=14.46 ps=21.69 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/res_high_po.sym} 1500 460 2 0 {name=r1 W=1.41 L=103 mult=1 model=res_high_po spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1480 120 0 0 {name=p1 W=2.93 L=2.2 nf=1 mult=1 ad=0.8497 as=0.8497 pd=6.44 ps=6.44 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1120 120 0 1 {name=p2 W=2.93 L=2.2 nf=1 mult=1 ad=0.8497 as=0.8497 pd=6.44 ps=6.44 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2020 120 0 0 {name=pnb W=2.34 L=2.2 nf=1 mult=1 ad=0.6786 as=0.6786 pd=5.26 ps=5.26 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
@@ -161,7 +161,11 @@ N 1520 460 1560 460 {lab=VSS}
 C {lab_pin.sym} 1560 460 0 1 {name=l18 sig_type=std_logic lab=VSS}
 N 1500 490 1500 560 {lab=VSS}
 T {Xp1: p diode, L = 2.2 um} 1300 -60 0 0 0.25 0.25 {layer=4}
-T {Xm2: K = 4 fingers of M1; body at VSS
+T {Xm2: W/L = 13.3, 16 x M1's (R19): the
+current's sensitivity to the core's
+threshold mismatch falls from 0.6 to
+0.4-0.5 %/mV a device, and L = 1 keeps
+NI's load below K = 4's; body at VSS
 (a body tied to its source gave a second
 stable state near 1/3 of design)} 1240 590 0 0 0.25 0.25 {layer=4}
 T {Xr1: sets I = 15 uA at tt} 1540 500 0 0 0.25 0.25 {layer=4}
