@@ -17,7 +17,7 @@ FIRST_CORNER = $(firstword $(subst $(comma), ,$(ONE_CORNER)))
 BENCHES := ac step thd wake ramp pdown power offset swing zx gainsw zmirror bias shuntpm stress
 SIM      = signoff sim $(CONFIG) -j $(shell nproc)
 
-.PHONY: typ corners model burst seq-params netlist test core core-layout core-png plots crossings
+.PHONY: typ corners model burst seq-params seq-params-check netlist test core core-layout core-png plots crossings
 
 # every bench at typical, nominal (no mismatch), and one table
 typ: core-layout
@@ -65,17 +65,31 @@ seq-params:
 	$(MAKE) model CORNER=ss_3v0_m40
 	cp $(MODEL_OUT)/spec/model/ss_3v0_m40/texor.params tests/cases/seq_model.params
 
+# seq-params-check: regenerates the parameters as seq-params does, into the
+# build folder only, and fails when the committed copy differs from them
+seq-params-check:
+	$(MAKE) model CORNER=ss_3v0_m40
+	@if cmp -s $(MODEL_OUT)/spec/model/ss_3v0_m40/texor.params tests/cases/seq_model.params; then \
+	  echo "seq-params-check: tests/cases/seq_model.params matches the design"; \
+	else \
+	  diff $(MODEL_OUT)/spec/model/ss_3v0_m40/texor.params tests/cases/seq_model.params | head -20; \
+	  echo "seq-params-check: tests/cases/seq_model.params is stale: the model extracted from the design now differs; run make seq-params and commit it"; \
+	  exit 1; \
+	fi
+
 netlist:
 	tclsh scripts/netlist.tcl
 
 # the sign-off of both configurations: the drawn core (core.toml) and the whole
-# amplifier on it (texor.toml); both need the core drawn first
+# amplifier on it (texor.toml); both need the core drawn first. Then the
+# sequencer bench's generated parameters against the design (seq-params-check)
 test: core-layout
-	s1=0; s2=0; \
+	s1=0; s2=0; s3=0; \
 	signoff run signoff/core.toml || s1=$$?; \
 	signoff run signoff/texor.toml || s2=$$?; \
+	$(MAKE) seq-params-check || s3=$$?; \
 	cat signoff/pending; \
-	[ $$s1 -eq 0 ] && [ $$s2 -eq 0 ]
+	[ $$s1 -eq 0 ] && [ $$s2 -eq 0 ] && [ $$s3 -eq 0 ]
 
 # the drawn cells: Magic in batch, one script a drawn cell (their log in
 # build/layout.log), then the sign-off
