@@ -1,8 +1,9 @@
 # Texor: make typ | corners [CORNER=name] | model | burst | netlist | test | core | core-png | plots | crossings
 # Benches run through signoff sim, one ngspice thread a run, at most nproc at once.
 # signoff sim's verdict is in its output; the table fails on a missing figure.
-# core: draws the core (ccii_yx, ccii_z) with layout/core.tcl into build/layout, then
-# signs it off with signoff/core.toml (DRC, LVS, extraction, a row on each block).
+# core: draws the core (ccii_yx, ccii_z) with layout/core.tcl and fbnet with
+# layout/fbnet.tcl into build/layout, then signs them off with signoff/core.toml
+# (DRC, LVS, extraction, a row on each block).
 # core-png: doc/core_layout.png, the two drawn cells side by side.
 # plots: the datasheet's curves, doc/plots/*.png (signoff/plots.toml, gnuplot), at the
 # first corner of CORNER if one is given, else tt_3v3_27.
@@ -83,7 +84,8 @@ core-layout:
 	@mkdir -p build
 	rm -rf build/layout
 	$(MAGIC) layout/core.tcl </dev/null >build/layout.log 2>&1 || { tail -5 build/layout.log; exit 1; }
-	@grep '^core.tcl:' build/layout.log
+	$(MAGIC) layout/fbnet.tcl </dev/null >>build/layout.log 2>&1 || { tail -5 build/layout.log; exit 1; }
+	@grep -E '^(core|fbnet).tcl:' build/layout.log
 
 core: core-layout
 	signoff run signoff/core.toml

@@ -16,7 +16,8 @@
 #   horizontally: no two nets cross on one layer.
 # - Each block of devices sits in its own well and guard ring (li, tied by stubs to
 #   the body net): substrate (body VSS), an n-well of its own (p devices), or an isolated
-#   p-well in deep n-well (sky130::mvdeep_nwell_draw, ring tied to VDD).
+#   p-well in deep n-well (sky130::mvdeep_nwell_draw, ring tied to VDD). A block of
+#   well "res" is a row of unit resistors on the substrate (res_measure, at the end).
 # - The capacitors (ccii_yx: XCT, XCC; ccii_z: XCZ) are the kit's MIM capacitor, drawn
 #   over the devices under the cell's top edge (metal3/metal4 only; the devices are
 #   routed on metal1/metal2). Each bottom plate (metal3) is on VSS, between the
@@ -97,6 +98,7 @@ proc column_nets {fingers tie} {
 proc block_measure {blk} {
     global dev G
     lassign $blk well body pattern
+    if {$well eq "res"} { return [res_measure $blk] }
     set type [expr {$well eq "nwell" ? "p" : "n"}]
     # split into segments
     set segs {}; set cur {}
@@ -291,6 +293,7 @@ proc draw_cell {cell} {
                     incr k
                 }
             }
+            if {[dict get $b well] eq "res"} { res_draw $b $bxo $Y }
             # guard ring (centre line box), tied by stubs at both ends of its bottom side
             lassign [dict get $b ring] r1 r2 r3 r4
             set r1 [expr {$bxo + $r1}]; set r3 [expr {$bxo + $r3}]
@@ -320,8 +323,8 @@ proc draw_cell {cell} {
                 bx $d1 $d2 $d3 $d4
                 sky130::mvdeep_nwell_draw
                 set dw [expr {$d3 - $d1}]; set dh [expr {$d4 - $d2}]
-                puts [format "core.tcl: %s deep n-well at %s: %.2f x %.2f um, area %.1f um2, perimeter %.1f um" \
-                    $cell $body $dw $dh [expr {$dw*$dh}] [expr {2*($dw+$dh)}]]
+                puts [format "%s: %s deep n-well at %s: %.2f x %.2f um, area %.1f um2, perimeter %.1f um" \
+                    [file tail [info script]] $cell $body $dw $dh [expr {$dw*$dh}] [expr {2*($dw+$dh)}]]
                 set ly [expr {$d2 - 0.03}]
                 foreach tx [list [expr {$d1 + 0.35}] [expr {$d3 - 0.35}]] {
                     mcon $tx $ly
@@ -477,4 +480,163 @@ proc draw_cells {cells} {
 # "W x H um" of a bounding box in internal units
 proc bbox_um {b} {
     return "[expr {([lindex $b 2]-[lindex $b 0])/200.0}] x [expr {([lindex $b 3]-[lindex $b 1])/200.0}] um"
+}
+
+
+# ---------------------------------------------------------------------------
+# Resistor rows. A block {res BODY pattern} is one row of identical unit
+# resistors: the kit's res_high_po gencell with nx units side by side (0.48 um
+# apart, each unit its own device), on the substrate in a guard ring tied to BODY.
+# The cell script's table `resistors` gives each string {cell name W L a b}: its
+# unit's W and L and its end nets. A token of the pattern is one unit of that
+# string, "d" a dummy unit with both ends strapped to BODY (a shorted resistor,
+# which LVS drops). A string's units join in series from left to right: the first
+# unit's bottom end is a, then top to top and bottom to bottom in turn; the last
+# unit's free end is b. The links run on metal2 tracks over the units' contact
+# plates, three above and three below the row (a track carries several links that
+# do not overlap); the ends and the dummies go by metal1 stubs to the cell's tracks,
+# as a MOS row's terminals do.
+# ---------------------------------------------------------------------------
+set G(ressp)   0.48          ;# unit to unit (the generator's nx spacing)
+set G(reshead) 2.16          ;# contact head beyond each end of the drawn body (L - 0.16)
+set G(reslk)   {0.4 1.1 1.8} ;# link tracks beyond the body's end, on the plate (0.055 .. 2.10)
+
+proc read_resistors {} {
+    global resistors resdev
+    foreach line [lrange $resistors 1 end] {
+        lassign $line cell name W L a b
+        set resdev($name) [dict create cell $cell W $W L $L a $a b $b]
+    }
+}
+
+# {W L pitch half-body} of a resistor row; all its units are one size
+proc res_units {blk} {
+    global resdev G
+    if {![array exists resdev]} read_resistors
+    set ref ""
+    foreach t [lindex $blk 2] {
+        if {$t eq "d"} continue
+        if {![info exists resdev($t)]} { error "resistor $t is not in the table resistors" }
+        if {$ref eq ""} { set ref $t }
+        foreach k {W L} {
+            if {[dict get $resdev($t) $k] != [dict get $resdev($ref) $k]} { error "$t differs in size from $ref in one resistor row" }
+        }
+    }
+    if {$ref eq ""} { error "a resistor row of dummies only" }
+    set W [dict get $resdev($ref) W]; set L [dict get $resdev($ref) L]
+    return [list $W $L [expr {$W + $G(ressp)}] [expr {($L - 0.16)/2.0}]]
+}
+
+# the units {x bottom-net top-net token} (x of the unit's centre from the row's left
+# end) and the links {side net xa xb}
+proc res_terms {blk} {
+    global resdev
+    lassign $blk well body pattern
+    lassign [res_units $blk] W L p hb
+    set n [llength $pattern]
+    for {set k 0} {$k < $n} {incr k} {
+        set t [lindex $pattern $k]
+        lappend pos($t) $k
+        set bn($k) $body; set tn($k) $body
+    }
+    set links {}
+    foreach s [lsort [array names pos]] {
+        if {$s eq "d"} continue
+        set us $pos($s); set m [llength $us]
+        set bn([lindex $us 0]) [dict get $resdev($s) a]
+        for {set i 0} {$i < $m - 1} {incr i} {
+            set u [lindex $us $i]; set v [lindex $us [expr {$i + 1}]]
+            set net ${s}_[expr {$i + 1}]
+            if {$i % 2 == 0} { set side t; set tn($u) $net; set tn($v) $net } else { set side b; set bn($u) $net; set bn($v) $net }
+            lappend links [list $side $net [expr {$W/2.0 + $u*$p}] [expr {$W/2.0 + $v*$p}]]
+        }
+        set last [lindex $us end]
+        if {($m - 1) % 2 == 0} { set tn($last) [dict get $resdev($s) b] } else { set bn($last) [dict get $resdev($s) b] }
+    }
+    set units {}
+    for {set k 0} {$k < $n} {incr k} { lappend units [list [expr {$W/2.0 + $k*$p}] $bn($k) $tn($k) [lindex $pattern $k]] }
+    return [list $units $links]
+}
+
+# measure: as block_measure, body bottom at y = 0 (the lower contact head's end)
+proc res_measure {blk} {
+    global G
+    lassign $blk well body pattern
+    lassign [res_units $blk] W L p hb
+    lassign [res_terms $blk] units links
+    set lk {}
+    foreach l $links { lappend lk [lindex $l 1] }
+    set xr [expr {[llength $pattern]*$p - $G(ressp)}]
+    set ytop [expr {2*($hb + $G(reshead))}]
+    set bot [list $body]; set top {}
+    foreach u $units {
+        lassign $u x bn tn tok
+        if {[lsearch -exact $lk $bn] < 0} { lappend bot $bn }
+        if {$tok ne "d" && [lsearch -exact $lk $tn] < 0} { lappend top $tn }
+    }
+    set m $G(ringm)
+    set ring [list [expr {-$m}] [expr {-$m}] [expr {$xr + $m}] [expr {$ytop + $m}]]
+    lassign $ring r1 r2 r3 r4
+    set outer [list [expr {$r1 - 0.3}] [expr {$r2 - 0.3}] [expr {$r3 + 0.3}] [expr {$r4 + 0.3}]]
+    return [dict create well res body $body type r segs {} ring $ring outer $outer pattern $pattern \
+        bot [lsort -unique $bot] top [lsort -unique $top]]
+}
+
+# draw (called by draw_cell at the block's x offset bxo and the row's y Y): the
+# units, their links, and the stubs of their ends to the cell's tracks
+proc res_draw {blk bxo Y} {
+    upvar 1 ty ty span span
+    global G
+    set blk [list res [dict get $blk body] [dict get $blk pattern]]
+    lassign [res_units $blk] W L p hb
+    lassign [res_terms $blk] units links
+    set n [llength [lindex $blk 2]]
+    box values 0 0 0 0
+    set iname "res[incr ::segcount]"
+    magic::gencell sky130::sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $W]] $iname \
+        l $L nx $n guard 0
+    set cd [instance list celldef $iname]
+    select cell $iname
+    delete
+    # the gencell's origin is the centre of its units
+    set yc [expr {$Y + $hb + $G(reshead)}]
+    getcell $cd child 0 0 parent [I [expr {$bxo + ($n*$p - $G(ressp))/2.0}]] [I $yc]
+    identify $iname
+    select clear
+    # links: each on the first track of its side that is free over its span
+    set lk {}
+    foreach side {t b} {
+        set ends {}
+        foreach l [lsort -real -index 2 [lsearch -all -inline -index 0 $links $side]] {
+            lassign $l s net xa xb
+            lappend lk $net
+            set j 0
+            while {$j < [llength $ends] && [lindex $ends $j] > $xa - 1.0} { incr j }
+            if {$j >= [llength $G(reslk)]} { error "resistor row: more than [llength $G(reslk)] link tracks on a side" }
+            if {$j == [llength $ends]} { lappend ends $xb } else { lset ends $j $xb }
+            set d [expr {$hb + [lindex $G(reslk) $j]}]
+            set y [expr {$side eq "t" ? $yc + $d : $yc - $d}]
+            set xa [expr {$bxo + $xa}]; set xb [expr {$bxo + $xb}]
+            via1 $xa $y; via1 $xb $y
+            rect metal2 [expr {$xa - 0.2}] [expr {$y - 0.2}] [expr {$xb + 0.2}] [expr {$y + 0.2}]
+        }
+    }
+    # ends and dummies
+    set yb [expr {$yc - $hb - 1.0}]; set yt [expr {$yc + $hb + 1.0}]
+    foreach u $units {
+        lassign $u x bn tn tok
+        set x [expr {$bxo + $x}]
+        if {[lsearch -exact $lk $bn] < 0} {
+            vstub $x [expr {$ty(b,$bn) - 0.18}] $yb
+            via1 $x $ty(b,$bn)
+            lappend span(b,$bn) $x
+        }
+        if {$tok eq "d"} {
+            vstub $x $yb $yt
+        } elseif {[lsearch -exact $lk $tn] < 0} {
+            vstub $x $yt [expr {$ty(t,$tn) + 0.18}]
+            via1 $x $ty(t,$tn)
+            lappend span(t,$tn) $x
+        }
+    }
 }
