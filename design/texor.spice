@@ -17,10 +17,10 @@ xob VDD VSS Z VOUT NB PB PD PDB outbuf
 * feedback network: Rf (VOUT-X), Rg1 (X-VREF), Rg2 + switch (X-VREF) for +4
 xfb VDD VSS VOUT X VREF GAIN4 fbnet
 * Deep n-well to substrate junction of the drawn fbnet (the switch's XSWN in an
-* isolated p-well at VREF, its deep n-well tied to VDD; drawn 167.6 um^2, 53.0 um
+* isolated p-well at VREF, its deep n-well tied to VDD; drawn 210.7 um^2, 68.2 um
 * from layout/fbnet.tcl). As for ccii_yx below, Magic extracts it as capacitance
 * only, so the kit's diode for its leakage stands here.
-xddn_fb VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=167.6 perim=53.0
+xddn_fb VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=210.7 perim=68.2
 * Deep n-well to substrate junction of the drawn ccii_yx (three isolated
 * p-wells, T, X and B, each in its deep n-well tied to VDD; drawn total
 * 644 um^2, 168 um from layout/core.tcl). Magic extracts this junction as

@@ -487,25 +487,30 @@ proc bbox_um {b} {
 # Resistor rows. A block {res BODY pattern} is one row of identical unit
 # resistors: the kit's res_high_po gencell with nx units side by side (0.48 um
 # apart, each unit its own device), on the substrate in a guard ring tied to BODY.
-# The cell script's table `resistors` gives each string {cell name W L a b}: its
-# unit's W and L and its end nets. A token of the pattern is one unit of that
-# string, "d" a dummy unit with both ends strapped to BODY (a shorted resistor,
-# which LVS drops). A string's units join in series from left to right: the first
-# unit's bottom end is a, then top to top and bottom to bottom in turn; the last
-# unit's free end is b. The links run on metal2 tracks over the units' contact
-# plates, three above and three below the row (a track carries several links that
-# do not overlap); the ends and the dummies go by metal1 stubs to the cell's tracks,
-# as a MOS row's terminals do.
+# The cell script's table `resistors` gives each string {cell name W L a b order}:
+# its unit's W and L, its end nets and the order in which its units join. A token
+# of the pattern is one unit of that string, "d" a dummy unit with both ends
+# strapped to BODY (a shorted resistor, which LVS drops). A string's units join in
+# series in its order: ">" left to right, "<" right to left, "<>" from the rightmost
+# leftwards on every other unit and back on the rest (both ends at the right). The
+# first unit's bottom end is a, then top to top and bottom to bottom in turn; the
+# last unit's free end is b. The links run on metal2 tracks beyond the units' ends,
+# four above and four below the row (a track carries several links that do not
+# overlap), each reached by a metal1 stub from its units' contact plates: over field,
+# not over other units, so that a link couples little to the other strings. The ends
+# and the dummies go by metal1 stubs to the cell's tracks, as a MOS row's do.
 # ---------------------------------------------------------------------------
 set G(ressp)   0.48          ;# unit to unit (the generator's nx spacing)
 set G(reshead) 2.16          ;# contact head beyond each end of the drawn body (L - 0.16)
-set G(reslk)   {0.4 1.1 1.8} ;# link tracks beyond the body's end, on the plate (0.055 .. 2.10)
+set G(reslk)   {0.55 1.25 1.95 2.65} ;# link tracks beyond the units' ends
+set G(resext)  3.0           ;# the row's content beyond the units' ends (the last track and its via)
 
 proc read_resistors {} {
     global resistors resdev
     foreach line [lrange $resistors 1 end] {
-        lassign $line cell name W L a b
-        set resdev($name) [dict create cell $cell W $W L $L a $a b $b]
+        lassign $line cell name W L a b order
+        if {[lsearch -exact {> < <>} $order] < 0} { error "$name: order $order is not >, < or <>" }
+        set resdev($name) [dict create cell $cell W $W L $L a $a b $b order $order]
     }
 }
 
@@ -543,12 +548,21 @@ proc res_terms {blk} {
     foreach s [lsort [array names pos]] {
         if {$s eq "d"} continue
         set us $pos($s); set m [llength $us]
+        switch [dict get $resdev($s) order] {
+            <  { set us [lreverse $us] }
+            <> { set out {}; set back {}
+                 for {set i [expr {$m - 1}]} {$i >= 0} {incr i -1} {
+                     if {($m - 1 - $i) % 2 == 0} { lappend out [lindex $us $i] } else { set back [linsert $back 0 [lindex $us $i]] }
+                 }
+                 set us [concat $out $back] }
+        }
         set bn([lindex $us 0]) [dict get $resdev($s) a]
         for {set i 0} {$i < $m - 1} {incr i} {
             set u [lindex $us $i]; set v [lindex $us [expr {$i + 1}]]
             set net ${s}_[expr {$i + 1}]
             if {$i % 2 == 0} { set side t; set tn($u) $net; set tn($v) $net } else { set side b; set bn($u) $net; set bn($v) $net }
-            lappend links [list $side $net [expr {$W/2.0 + $u*$p}] [expr {$W/2.0 + $v*$p}]]
+            set xu [expr {$W/2.0 + $u*$p}]; set xv [expr {$W/2.0 + $v*$p}]
+            lappend links [list $side $net [tcl::mathfunc::min $xu $xv] [tcl::mathfunc::max $xu $xv]]
         }
         set last [lindex $us end]
         if {($m - 1) % 2 == 0} { set tn($last) [dict get $resdev($s) b] } else { set bn($last) [dict get $resdev($s) b] }
@@ -558,7 +572,7 @@ proc res_terms {blk} {
     return [list $units $links]
 }
 
-# measure: as block_measure, body bottom at y = 0 (the lower contact head's end)
+# measure: as block_measure, the row's content from y = 0 (its lowest link track's room)
 proc res_measure {blk} {
     global G
     lassign $blk well body pattern
@@ -567,7 +581,7 @@ proc res_measure {blk} {
     set lk {}
     foreach l $links { lappend lk [lindex $l 1] }
     set xr [expr {[llength $pattern]*$p - $G(ressp)}]
-    set ytop [expr {2*($hb + $G(reshead))}]
+    set ytop [expr {2*($hb + $G(reshead) + $G(resext))}]
     set bot [list $body]; set top {}
     foreach u $units {
         lassign $u x bn tn tok
@@ -599,7 +613,7 @@ proc res_draw {blk bxo Y} {
     select cell $iname
     delete
     # the gencell's origin is the centre of its units
-    set yc [expr {$Y + $hb + $G(reshead)}]
+    set yc [expr {$Y + $hb + $G(reshead) + $G(resext)}]
     getcell $cd child 0 0 parent [I [expr {$bxo + ($n*$p - $G(ressp))/2.0}]] [I $yc]
     identify $iname
     select clear
@@ -614,10 +628,12 @@ proc res_draw {blk bxo Y} {
             while {$j < [llength $ends] && [lindex $ends $j] > $xa - 1.0} { incr j }
             if {$j >= [llength $G(reslk)]} { error "resistor row: more than [llength $G(reslk)] link tracks on a side" }
             if {$j == [llength $ends]} { lappend ends $xb } else { lset ends $j $xb }
-            set d [expr {$hb + [lindex $G(reslk) $j]}]
+            set d [expr {$hb + $G(reshead) + [lindex $G(reslk) $j]}]
             set y [expr {$side eq "t" ? $yc + $d : $yc - $d}]
+            set y0 [expr {$side eq "t" ? $yc + $hb + 1.0 : $yc - $hb - 1.0}]
+            set y1 [expr {$side eq "t" ? $y + 0.18 : $y - 0.18}]
             set xa [expr {$bxo + $xa}]; set xb [expr {$bxo + $xb}]
-            via1 $xa $y; via1 $xb $y
+            foreach x [list $xa $xb] { vstub $x $y0 $y1; via1 $x $y }
             rect metal2 [expr {$xa - 0.2}] [expr {$y - 0.2}] [expr {$xb + 0.2}] [expr {$y + 0.2}]
         }
     }

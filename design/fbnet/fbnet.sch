@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {fbnet: Rf, Rg1, Rg2 + complementary switch} 0 -300 0 0 0.7 0.7 {}
-T {Closed loop: VOUT = VINP (1 + Rf/Rg); X is the amplifier's inverting input. GAIN4 = 0: Rg = Rg1 (gain +2); GAIN4 = 1: Rg = Rg1 || (Rg2 + Ron) (gain +4).
-Top: the network, OUT -> Rf -> X -> Rg1 to VREF, and Rg2 -> S -> switch to VREF. Bottom: the switch's gate drive, GAIN4 -> two inverters -> RC -> gates.} 0 -240 0 0 0.35 0.35 {}
+T {Closed loop: VOUT = VINP (1 + Rf/Rg); X is the amplifier's inverting input. GAIN4 = 0: Rg = Rg1 (gain +2); GAIN4 = 1: Rg = Rg1 || (Ron + Rg2) (gain +4).
+Top: the network, OUT -> Rf -> X -> Rg1 to VREF, and X -> switch -> S -> Rg2 to VREF. Bottom: the switch's gate drive, GAIN4 -> two inverters -> RC -> gates.} 0 -240 0 0 0.35 0.35 {}
 C {iopin.sym} 100 420 0 1 {name=p1 lab=VDD}
 C {iopin.sym} 100 960 0 1 {name=p2 lab=VSS}
 C {iopin.sym} 20 100 0 1 {name=p3 lab=OUT}
@@ -34,8 +34,7 @@ N 190 100 230 100 {lab=X}
 C {lab_pin.sym} 160 100 0 1 {name=l51 sig_type=std_logic lab=NF[1:16],X}
 N 230 100 300 100 {lab=X}
 N 230 100 230 40 {lab=X}
-N 300 100 410 100 {lab=X}
-C {lab_pin.sym} 440 100 0 0 {name=l54 sig_type=std_logic lab=X,NG2[1:7]}
+C {lab_pin.sym} 440 100 0 0 {name=l54 sig_type=std_logic lab=VREF,NG2[1:7]}
 N 300 100 300 130 {lab=X}
 C {lab_pin.sym} 300 160 0 1 {name=l52 sig_type=std_logic lab=X,NG1[1:16]}
 N 320 190 360 190 {lab=VSS}
@@ -52,13 +51,13 @@ N 620 100 620 130 {lab=S}
 N 880 100 880 130 {lab=S}
 N 620 160 750 160 {lab=VREF}
 N 750 160 880 160 {lab=VREF}
-N 750 160 750 240 {lab=VREF}
+C {lab_pin.sym} 750 160 0 0 {name=l60 sig_type=std_logic lab=VREF}
 N 620 190 620 240 {lab=VREF}
-N 620 240 750 240 {lab=VREF}
-N 750 240 880 240 {lab=VREF}
+N 620 240 750 240 {lab=X}
+N 750 240 880 240 {lab=X}
 N 880 240 880 190 {lab=VREF}
-N 750 240 750 280 {lab=VREF}
-C {lab_pin.sym} 750 280 0 0 {name=l5 sig_type=std_logic lab=VREF}
+N 750 240 750 280 {lab=X}
+C {lab_pin.sym} 750 280 0 0 {name=l5 sig_type=std_logic lab=X}
 N 580 160 560 160 {lab=GP}
 N 560 160 560 380 {lab=GP}
 N 560 380 560 600 {lab=GP}
@@ -73,14 +72,17 @@ RF: 17 units in series, Rf = 2.02 kohm; with Cz it sets the
 bandwidth, BW = 1 / (2 pi Cz (Rf + G Rx))} 0 -90 0 0 0.25 0.25 {layer=4}
 T {RG1: 17 units, Rg1 = Rf:
 gain +2 as a ratio of counts} 330 230 0 0 0.25 0.25 {layer=4}
-T {RG2: 8 units, not 8.5: the switch's Ron (1.9 to 3.1 %
-of Rg1 over the corners) stands for the other 0.5 unit,
-so Rg2 + Ron = Rg1 / 2 within -1.1 to +0.3 %; gain4 /
+T {RG2: 8 units from S to VREF, not 8.5: the switch's Ron
+(1.9 to 3.1 % of Rg1 over the corners) stands for the other
+0.5 unit, so Ron + Rg2 = Rg1 / 2 within -1.1 to +0.3 %; gain4 /
 gain2 = 1 + 1 / (16/17 + 2 Ron / Rg1) = 2.00 +0.011 -0.002} 400 -100 0 0 0.25 0.25 {layer=4}
 T {SWP, SWN: complementary switch, bodies at VREF (R6):
 SWN in an isolated p-well, SWP in its own n-well. Its
 Ron (48 ohm at tt, 31 to 72 ohm over the corners) is
-part of Rg2's leg, the half unit that RG2 leaves out} 740 -150 0 0 0.25 0.25 {layer=4}
+part of Rg2's leg, the half unit that RG2 leaves out.
+On X's side of Rg2: open at +2, it leaves Rg2's units and
+S off X (their 100 fF behind Rg2 lifted gain +2 above
+100 MHz: design notes, fbnet's first drawing)} 740 -150 0 0 0.25 0.25 {layer=4}
 N 120 500 120 600 {lab=GAIN4}
 N 120 600 120 700 {lab=GAIN4}
 N 40 600 120 600 {lab=GAIN4}
