@@ -74,15 +74,15 @@ T {RG1: 17 units, Rg1 = Rf:
 gain +2 as a ratio of counts} 330 230 0 0 0.25 0.25 {layer=4}
 T {RG2: 8 units from S to VREF, not 8.5: the switch's Ron
 (1.9 to 3.1 % of Rg1 over the corners) stands for the other
-0.5 unit, so Ron + Rg2 = Rg1 / 2 within -1.1 to +0.3 %; gain4 /
-gain2 = 1 + 1 / (16/17 + 2 Ron / Rg1) = 2.00 +0.011 -0.002} 400 -100 0 0 0.25 0.25 {layer=4}
+0.5 unit: gain4 / gain2 = 1 + 1 / (16/17 + 2 Ron / Rg1),
+1.998 to 2.023 over the corners (design notes, note 30)} 400 -100 0 0 0.25 0.25 {layer=4}
 T {SWP, SWN: complementary switch, bodies at VREF (R6):
 SWN in an isolated p-well, SWP in its own n-well. Its
 Ron (48 ohm at tt, 31 to 72 ohm over the corners) is
 part of Rg2's leg, the half unit that RG2 leaves out.
 On X's side of Rg2: open at +2, it leaves Rg2's units and
 S off X (their 100 fF behind Rg2 lifted gain +2 above
-100 MHz: design notes, fbnet's first drawing)} 740 -150 0 0 0.25 0.25 {layer=4}
+100 MHz: design notes, note 31)} 740 -150 0 0 0.25 0.25 {layer=4}
 N 120 500 120 600 {lab=GAIN4}
 N 120 600 120 700 {lab=GAIN4}
 N 40 600 120 600 {lab=GAIN4}

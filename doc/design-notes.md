@@ -236,3 +236,38 @@ design/texor.spice; "extracted" means ccii_yx and ccii_z from layout/core.tcl.
     Fix: the bench starts rst_n and PD unknown, as before a power-on reset,
     and asserts them at 3 ns; the RTL was right (its clear is a level in
     the cells).
+
+## fbnet drawn
+
+30. **Gain +4 from unit counts: Rg2 at half of Rg1 would read 1.94 to 1.96.**
+    With Rf = Rg1 = n units and Rg2 = n/2 units, the switch's Ron (48 ohm at
+    tt, 31 to 72 ohm over the five corners: 1.9 to 3.1 % of Rf; dev run of the
+    switch alone through `signoff sim`, 2026-12-25) is left over in Rg2's leg:
+    gain4/gain2 = 1 + 1/(1 + 2 Ron/Rf) = 1.943 to 1.964, under 2 - 2 % at
+    ss_3v0_85. Cause: a ratio of counts leaves no room for Ron unless Rg2 is
+    k of n units with k/n = 1/2 - Ron/Rf. Fix: 17, 17 and 8 units (8/17 =
+    0.4706) of one res_high_po unit, W 5.73, L 0.8 um (118.6 ohm at tt, so
+    Rf = 2.02 kohm as before): the fbnet_blk bench gives gain4/gain2 = 1.998
+    to 2.023 over the five corners. 19 or 21 units would centre it better, but
+    21 needs units of 95 ohm, under the shortest unit (W 5.73, L 0.5: 100 ohm).
+31. **The first drawing of fbnet took bw_ratio to 0.699 at ff_3v6_85**
+    (locked row: 0.7; 0.845 at tt against the 0.85 stretch; `signoff sim
+    signoff/texor.toml ac`, 2026-12-25). bw2 rose from 185 MHz (the same
+    network as a schematic) to 241 MHz; bw4 hardly moved. Cause: with the
+    switch between S and VREF, at +2 the open switch leaves Rg2's 8 units and
+    S hanging on X through Rg2, and the drawn cell puts about 100 fF there
+    (the wide units' contact heads and plates, Rg2's links, S's tracks and
+    the switch's 18 finger stubs; S alone 45 fF, against the schematic's
+    4.5 fF estimate); above 1/(2 pi Rg2 C) the branch lowers Rg and lifts gain
+    +2. Dev runs at ff_3v6_85 with the schematic network: 60 fF added at S
+    took bw2 from 185 to 219 MHz, 70 fF on Rf's and Rg1's inner nodes to
+    199 MHz, 10 fF at X with 20 fF at OUT changed nothing. Tried first: X's
+    three ends next to the channel (X 42 -> 11 fF) and the links moved from
+    over the units to over field (coupling between string nodes 158 -> 89
+    fF): no change; Rg2 compact by the switch, switch in 20 um fingers: 0.739.
+    Fix: the switch on X's side of Rg2 (X - switch - S - Rg2 - VREF, bodies
+    still at VREF), so that at +2 the branch's capacitance sits behind the
+    open switch, on VREF: bw_ratio 0.944 to 1.177 over the five corners, step
+    overshoot at +4 at most 2.6 % (ff_3v6_m40). Cost: the switch's channel
+    charge now enters X: the gain-switch glitch is 14 to 30 mV (9 mV before)
+    and settles in 9 to 25 ns against 100 ns.
