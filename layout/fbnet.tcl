@@ -41,7 +41,8 @@ set ports(fbnet) {VDD VSS OUT X VREF GAIN4}
 
 # ---------------------------------------------------------------------------
 # Floorplan (rows from the bottom up, blocks from left to right; see layout/core.tcl).
-# Row 1: the 42 units of Rf, Rg1 and Rg2 in one row with a dummy unit at each end.
+# Row 1: the 42 units of Rf, Rg1 and Rg2 in one row with a dummy unit at each end
+#   (both ends strapped to VSS, the row's body: a shorted resistor, which LVS drops).
 #   Rg2's 8 units at every 5th or 6th place, mirror-symmetric about the row's centre;
 #   Rf and Rg1 in the other 34 places as pairs AB BA AB ..., so the three strings'
 #   centroids lie within 0.1 unit of the centre (Rf 20.59, Rg1 20.41, Rg2 20.50 of
