@@ -236,10 +236,22 @@ design/texor.spice; "extracted" means ccii_yx and ccii_z from layout/core.tcl.
     Fix: the bench starts rst_n and PD unknown, as before a power-on reset,
     and asserts them at 3 ns; the RTL was right (its clear is a level in
     the cells).
+30. **The drawn outbuf drew 31 uA more than its schematic**: power 3.94 mW
+    against 3.84 mW at tt_3v3_27 (`signoff sim signoff/texor.toml power
+    --corner tt_3v3_27 --samples 0`, 2026-12-25, outbuf extracted; the same
+    bench with the one-finger netlist of fe1950f for outbuf). Cause: the
+    schematic gave each device one finger of its whole W, and the kit's model
+    reads the width of a finger: XMLN (20 um) and XMON (150 um) sat at unlike
+    thresholds and the n loop ran below its width ratio (XMON 388 against
+    440 uA at tt, op). Drawn, both have 10 um fingers and the loop's ratio is
+    the widths' 7.5. Fix: the schematic carries nf as drawn, so schematic and
+    extraction agree (LVS matches); the quiescent current itself is left to
+    the power work (design review R19): the nominal row is met, 58 uW below
+    4 mW.
 
 ## fbnet drawn
 
-30. **Gain +4 from unit counts: Rg2 at half of Rg1 would read 1.94 to 1.96.**
+31. **Gain +4 from unit counts: Rg2 at half of Rg1 would read 1.94 to 1.96.**
     With Rf = Rg1 = n units and Rg2 = n/2 units, the switch's Ron (48 ohm at
     tt, 31 to 72 ohm over the five corners: 1.9 to 3.1 % of Rf; dev run of the
     switch alone through `signoff sim`, 2026-12-25) is left over in Rg2's leg:
@@ -250,7 +262,7 @@ design/texor.spice; "extracted" means ccii_yx and ccii_z from layout/core.tcl.
     Rf = 2.02 kohm as before): the fbnet_blk bench gives gain4/gain2 = 1.998
     to 2.023 over the five corners. 19 or 21 units would centre it better, but
     21 needs units of 95 ohm, under the shortest unit (W 5.73, L 0.5: 100 ohm).
-31. **The first drawing of fbnet took bw_ratio to 0.699 at ff_3v6_85**
+32. **The first drawing of fbnet took bw_ratio to 0.699 at ff_3v6_85**
     (locked row: 0.7; 0.845 at tt against the 0.85 stretch; `signoff sim
     signoff/texor.toml ac`, 2026-12-25). bw2 rose from 185 MHz (the same
     network as a schematic) to 241 MHz; bw4 hardly moved. Cause: with the
