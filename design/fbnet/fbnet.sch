@@ -16,8 +16,8 @@ C {ipin.sym} 40 600 0 0 {name=p6 lab=GAIN4}
 C {sky130_fd_pr/res_high_po.sym} 130 100 1 0 {name=RF[1:17] W=5.73 L=0.8 mult=1 model=res_high_po spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 300 190 2 0 {name=RG1[1:17] W=5.73 L=0.8 mult=1 model=res_high_po spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 470 100 1 0 {name=RG2[1:8] W=5.73 L=0.8 mult=1 model=res_high_po spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 160 0 1 {name=SWN W=60 L=0.5 nf=1 mult=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 160 2 1 {name=SWP W=120 L=0.5 nf=1 mult=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 160 0 1 {name=SWN W=60 L=0.5 nf=3 mult=1 ad=11.6 as=11.6 pd=81.16 ps=81.16 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 160 2 1 {name=SWP W=120 L=0.5 nf=6 mult=1 ad=17.4 as=23.2 pd=121.74 ps=162.32 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 180 500 0 0 {name=I1P W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 180 700 0 0 {name=I1N W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 720 0 0 {name=I2P W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
@@ -76,7 +76,8 @@ T {RG2: 8 units from S to VREF, not 8.5: the switch's Ron
 (1.9 to 3.1 % of Rg1 over the corners) stands for the other
 0.5 unit: gain4 / gain2 = 1 + 1 / (16/17 + 2 Ron / Rg1),
 1.998 to 2.023 over the corners (design notes, note 31)} 400 -100 0 0 0.25 0.25 {layer=4}
-T {SWP, SWN: complementary switch, bodies at VREF (R6):
+T {SWP, SWN: complementary switch, bodies at VREF (R6), in 20 um
+fingers as drawn (nf 3 and 6: the model reads a finger's width):
 SWN in an isolated p-well, SWP in its own n-well. Its
 Ron (48 ohm at tt, 31 to 72 ohm over the corners) is
 part of Rg2's leg, the half unit that RG2 leaves out.
