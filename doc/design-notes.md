@@ -282,4 +282,6 @@ design/texor.spice; "extracted" means ccii_yx and ccii_z from layout/core.tcl.
     open switch, on VREF: bw_ratio 0.944 to 1.177 over the five corners, step
     overshoot at +4 at most 2.6 % (ff_3v6_m40). Cost: the switch's channel
     charge now enters X: the gain-switch glitch is 14 to 30 mV (9 mV before)
-    and settles in 9 to 25 ns against 100 ns.
+    and settles in 9 to 25 ns against 100 ns. With outbuf drawn as well
+    (after the merge of its layout): bw_ratio 0.995 to 1.177, overshoot at +4
+    at most 0.8 %, bw2 86.4 MHz at the least (ss_3v0_85).
