@@ -1,8 +1,9 @@
 # Texor: make typ | corners [CORNER=name] | model | burst | netlist | test | core | core-png | plots | crossings
 # Benches run through signoff sim, one ngspice thread a run, at most nproc at once.
 # signoff sim's verdict is in its output; the table fails on a missing figure.
-# core: draws the core (ccii_yx, ccii_z) with layout/core.tcl and outbuf with
-# layout/outbuf.tcl into build/layout, then signs them off with signoff/core.toml
+# core: draws the core (ccii_yx, ccii_z) with layout/core.tcl, outbuf with
+# layout/outbuf.tcl and fbnet with layout/fbnet.tcl into build/layout, then signs
+# them off with signoff/core.toml
 # (DRC, LVS, extraction, a row on each block).
 # core-png: doc/core_layout.png, the two drawn cells side by side.
 # plots: the datasheet's curves, doc/plots/*.png (signoff/plots.toml, gnuplot), at the
@@ -100,7 +101,8 @@ core-layout:
 	rm -rf build/layout
 	$(MAGIC) layout/core.tcl </dev/null >build/layout.log 2>&1 || { tail -5 build/layout.log; exit 1; }
 	$(MAGIC) layout/outbuf.tcl </dev/null >>build/layout.log 2>&1 || { tail -5 build/layout.log; exit 1; }
-	@grep -E '^(core|outbuf).tcl:' build/layout.log
+	$(MAGIC) layout/fbnet.tcl </dev/null >>build/layout.log 2>&1 || { tail -5 build/layout.log; exit 1; }
+	@grep -E '^(core|outbuf|fbnet).tcl:' build/layout.log
 
 core: core-layout
 	signoff run signoff/core.toml
