@@ -1,11 +1,11 @@
-# Texor: make typ | corners [CORNER=name] | model | burst | netlist | test | core | core-png | plots | crossings
+# Texor: make typ | corners [CORNER=name] | model | burst | netlist | test | core | layout-png | plots | crossings
 # Benches run through signoff sim, one ngspice thread a run, at most nproc at once.
 # signoff sim's verdict is in its output; the table fails on a missing figure.
 # core: draws the core (ccii_yx, ccii_z) with layout/core.tcl, outbuf with
 # layout/outbuf.tcl and fbnet with layout/fbnet.tcl into build/layout, then signs
 # them off with signoff/core.toml
 # (DRC, LVS, extraction, a row on each block).
-# core-png: doc/core_layout.png, the two drawn cells side by side.
+# layout-png: doc/layout.png, the four drawn cells placed by layout/view.tcl.
 # plots: the datasheet's curves, doc/plots/*.png (signoff/plots.toml, gnuplot), at the
 # first corner of CORNER if one is given, else tt_3v3_27.
 CONFIG  ?= signoff/texor.toml
@@ -18,7 +18,7 @@ FIRST_CORNER = $(firstword $(subst $(comma), ,$(ONE_CORNER)))
 BENCHES := ac step thd wake ramp pdown power offset swing zx gainsw zmirror bias shuntpm stress
 SIM      = signoff sim $(CONFIG) -j $(shell nproc)
 
-.PHONY: typ corners model burst seq-params seq-params-check netlist test core core-layout core-png plots crossings
+.PHONY: typ corners model burst seq-params seq-params-check netlist test core core-layout layout-png plots crossings
 
 # every bench at typical, nominal (no mismatch), and one table
 typ: core-layout
@@ -107,8 +107,9 @@ core-layout:
 core: core-layout
 	signoff run signoff/core.toml
 
-core-png: core-layout
-	klayout -b -r scripts/layout_png.py -rd gds=build/layout/core_view.gds -rd png=doc/core_layout.png
+layout-png: core-layout
+	$(MAGIC) layout/view.tcl </dev/null >>build/layout.log 2>&1 || { tail -5 build/layout.log; exit 1; }
+	klayout -b -r scripts/layout_png.py -rd gds=build/layout/texor_view.gds -rd png=doc/layout.png
 
 plots: core-layout
 	tclsh doc/plots/plots.tcl $(FIRST_CORNER)

@@ -3,8 +3,8 @@
 # Run from the project root, in batch:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
 # Writes build/layout/ccii_yx.mag, ccii_z.mag (each its own top cell), their device
-# subcells (the kit's gencells), ccii_yx.gds, ccii_z.gds, and core_view.gds (both
-# cells side by side, for the picture only).
+# subcells (the kit's gencells), ccii_yx.gds and ccii_z.gds. The picture of the
+# drawn cells is layout/view.tcl's.
 #
 # The drawing rules and procedures are in layout/lib.tcl, shared with the other cells.
 
@@ -111,17 +111,7 @@ source layout/lib.tcl
 # ---------------------------------------------------------------------------
 proc main {} {
     set bbox [draw_cells {ccii_yx ccii_z}]
-    # both cells side by side (picture only), the shared edge between them
-    load core_view
-    snap internal
-    getcell ccii_yx child 0 0 parent 0 0
-    set byx [dict get $bbox ccii_yx]; set bz [dict get $bbox ccii_z]
-    set dx [expr {[lindex $byx 2] + [I 3] - [lindex $bz 0]}]
-    getcell ccii_z child 0 0 parent $dx 0
-    select top cell
-    expand
-    gds write core_view.gds
-    puts "core.tcl: ccii_yx [bbox_um $byx], ccii_z [bbox_um $bz]"
+    puts "core.tcl: ccii_yx [bbox_um [dict get $bbox ccii_yx]], ccii_z [bbox_um [dict get $bbox ccii_z]]"
 }
 if {[catch {main} err]} {
     puts stderr "core.tcl: $err"
