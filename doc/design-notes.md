@@ -285,3 +285,58 @@ design/texor.spice; "extracted" means ccii_yx and ccii_z from layout/core.tcl.
     and settles in 9 to 25 ns against 100 ns. With outbuf drawn as well
     (after the merge of its layout): bw_ratio 0.995 to 1.177, overshoot at +4
     at most 0.8 %, bw2 86.4 MHz at the least (ss_3v0_85).
+
+## Mismatch: wake-up and power (design review R18, R19)
+
+33. **The bias lines took 77 to 215 ns to settle at ss_3v0_m40, PC the
+    last** (wake bench, nominal: nb 113.8, nc 139.5, pb 77.4, pc 215.2 ns;
+    wake-up 138 to 274 ns over 30 samples, design review R18). Causes, from
+    node traces of the main run (`signoff sim` and the same deck run alone,
+    2026-12-25): (1) PC parked at VDD and came down on one copy of NB (3.6 uA
+    at ss_3v0_m40) into 0.65 pF of cascode gates, then settled through a
+    diode with a 50 kohm series resistor: an 80 ns pole; the core's start-up
+    overshoot (three times its current for 20 ns) was what slewed it at all;
+    (2) NC settled through the same kind of diode and resistor; (3) the
+    beta-multiplier core's own slow mode, (tau_NI + tau_PI)/(1 - T) with a
+    loop gain T of 0.78 at ss_3v0_m40: 38 ns. Tried: a weaker injector
+    (L = 8 and 16 um: slower, 92 and 107 ns), the start detector on NI
+    instead of NB (the core settles sooner, but PC loses the overshoot that
+    slewed it: 123 ns), the core at four times its current (the lines, fed by
+    copies a quarter the size, slew-limited: 65 ns), the core at L = 2 um (3 x
+    its current at ff_3v6_m40: L = 2 um is the model's bin edge). Fix: the
+    cascode lines park on their conducting side in power-down (PC at VSS, NC
+    at VDD: the cascodes are on and their mirror devices off, so no current
+    flows), and settle through diodes with no series resistor, switched open
+    in power-down (Xspc, Xsnc): each approaches from the side where its diode
+    pulls hardest, with C/gm of a few ns; the PC generator at four times its
+    current; the core at the lines' current on L = 2.2 um. Wake-up 46.6 to
+    57.2 ns and bias lines 47.9 to 53.3 ns over 30 samples at ss_3v0_m40
+    (with note 34's core; `signoff sim signoff/texor.toml wake --corner ss_3v0_m40
+    --samples 30`, 2026-12-25). Cost: 44 uA at tt.
+34. **Power over mismatch: 95 % of the spread was the bias core's.** Over 30
+    samples at tt (dev op bench on the schematics, each device's current,
+    2026-12-25), a regression of ln(IDD) on the logs of the core current and
+    of each copy ratio left 0.2 % unexplained: the core current (sigma 6.2 %)
+    carries 6.1 % of IDD's 6.45 %; outbuf's and ccii_yx's translinear loops
+    0.8 % each, the NB and PB copies 0.9 and 0.8 %. So the class-AB loops are
+    not what moves the power here; the core is. Its current moves 0.6 % per mV
+    of threshold in any of its four devices, because with K = 4 the
+    beta-multiplier's I R - I/gm1 + I/gm2 is only a quarter of M1's Vov. Fix:
+    Xm2 at 16 x M1's W/L on L = 1 um (0.4 to 0.5 %/mV a device; NI's load no
+    larger than K = 4's, and the lines settle sooner). Larger core devices
+    were rejected: at a fixed Vov the spread falls as 1/L but the settling
+    time grows as L^2 (a p mirror 1.5 x longer: bias lines 62.8 ns nominal).
+    Nominal current toward the plan: the NB line at 0.8 of the n unit,
+    ccii_z's sensor bias 34 -> 20 uA (the architecture's 25 uA), and outbuf's
+    sink (note 24) at L = 1 um with a 1 : 1 mirror: at L = 0.5 um its copy
+    ratio ran 1.22 at tt and 0.87 at ss_3v0_m40 with drain voltage, so the
+    output drew more at tt and less at ss_3v0_m40, where Rout binds; at L = 1
+    um it is flat (1.00). Tried: the NB line at 0.7 (3.50 mW nominal, swing
+    margin 47.8 mV), but the stress row's overshoot reached 11.2 % at
+    ff_3v6_m40: the shunt stage's current sets the loop's margin. The NB line
+    at 0.8 also lowers ccii_yx's B sink current (XMIB is an NB copy) and lifts
+    the swing row's least margin from 24.2 to 43.2 mV at ss_3v0_m40 (note 26).
+    Result: 3.64 mW nominal, 3.22 to 3.98 mW over 30 samples (sigma 5.3 %),
+    Rout 144 ohm at ss_3v0_m40 against 150 (`signoff sim signoff/texor.toml
+    power --corner tt_3v3_27 --samples 30`; `signoff sim signoff/core.toml
+    outbuf_blk`, 2026-12-25).
