@@ -26,12 +26,12 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 280 420 0 0 {name=M1 W=40 L=2 nf=1 mult=1 ad
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 720 420 0 1 {name=M2 W=40 L=2 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 320 120 0 1 {name=M3 W=80 L=1 nf=1 mult=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 680 120 0 0 {name=M4 W=80 L=1 nf=1 mult=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 320 260 0 1 {name=M3C W=60 L=1 nf=1 mult=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 680 260 0 0 {name=M4C W=60 L=1 nf=1 mult=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1140 120 0 0 {name=MIA W=60 L=1 nf=1 mult=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 320 260 0 1 {name=M3C W=100 L=1 nf=1 mult=1 ad=29 as=29 pd=200.58 ps=200.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 680 260 0 0 {name=M4C W=100 L=1 nf=1 mult=1 ad=29 as=29 pd=200.58 ps=200.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1140 120 0 0 {name=MIA W=56 L=1 nf=1 mult=1 ad=16.24 as=16.24 pd=112.58 ps=112.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1140 260 0 0 {name=MLP W=36 L=0.5 nf=1 mult=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1140 460 0 0 {name=MLN W=12 L=0.5 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1140 620 0 0 {name=MIB W=20 L=1 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1140 620 0 0 {name=MIB W=40 L=0.75 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1580 260 0 0 {name=MXN W=20 L=0.5 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1580 460 0 0 {name=MXP W=60 L=0.5 nf=1 mult=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1340 260 0 0 {name=SA W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
@@ -96,7 +96,8 @@ note 3), W L = 80 um^2 >= 11 um^2 (sigma <= 3.5 mV)} -20 760 0 0 0.25 0.25 {laye
 T {MT: tail from NB, 10 n units:
 162 uA at tt} 520 650 0 0 0.25 0.25 {layer=4}
 T {M3, M4 with the low-voltage cascodes M3C, M4C (gates at PC): equal Vsd
-on M3 and M4, high impedance at G. A plain mirror gave 38.7 dB of
+on M3 and M4, high impedance at G. M3C, M4C at W = 100 (was 60): their lower
+Vsg gives M3, M4 0.19 V of Vsd at ss_3v0_m40, 59 mV over vdsat (note 26). A plain mirror gave 38.7 dB of
 loop gain and 3.5 to 6.6 mV of offset; with the cascode 55 dB, X within
 1.2 mV of Y at tt (design notes, note 3)} -20 -120 0 0 0.25 0.25 {layer=4}
 N 740 420 760 420 {lab=X}
@@ -130,8 +131,8 @@ N 1540 190 1540 260 {lab=A}
 N 1540 260 1560 260 {lab=A}
 N 1160 260 1240 260 {lab=A}
 N 1240 260 1240 190 {lab=A}
-N 1160 290 1160 310 {lab=VSS}
-C {lab_pin.sym} 1160 310 0 0 {name=l20 sig_type=std_logic lab=VSS}
+N 1160 290 1160 310 {lab=BD}
+C {lab_pin.sym} 1160 310 0 0 {name=l20 sig_type=std_logic lab=BD}
 N 1060 260 1060 320 {lab=G}
 N 1060 320 1060 460 {lab=G}
 N 1060 260 1120 260 {lab=G}
@@ -148,18 +149,23 @@ N 1360 540 1540 540 {lab=B}
 C {lab_wire.sym} 1460 540 0 0 {name=l22 sig_type=std_logic lab=B}
 N 1540 540 1540 460 {lab=B}
 N 1540 460 1560 460 {lab=B}
-N 1120 620 1100 620 {lab=NB}
-C {lab_pin.sym} 1100 620 0 0 {name=l23 sig_type=std_logic lab=NB}
+N 1120 620 1100 620 {lab=BD}
+C {lab_pin.sym} 1100 620 0 0 {name=l23 sig_type=std_logic lab=BD}
 N 1160 620 1260 620 {lab=VSS}
 C {lab_pin.sym} 1260 620 0 1 {name=l24 sig_type=std_logic lab=VSS}
 N 1160 650 1160 680 {lab=VSS}
 C {lab_pin.sym} 1160 680 0 0 {name=l25 sig_type=std_logic lab=VSS}
-T {MIA: 5 p units on PB: 71 uA into A at tt (was 4: a faster
-node A and more X quiescent, design notes, notes 17, 18)
-MLP: p follower G -> A, own n-well at A (R1)} 880 -120 0 0 0.25 0.25 {layer=4}
+T {MIA: p source on PB, W = 56: 73 uA into A at tt (notes 17,
+18; 60 -> 56 with MLP's drain on BD, note 26: X quiescent
+91 uA at tt, supply not raised)
+MLP: p follower G -> A, own n-well at A (R1); its drain
+current feeds MBD, B sink's diode (note 26)} 880 -120 0 0 0.25 0.25 {layer=4}
 T {MLN: n follower G -> B, isolated
 p-well at B (R1)
-MIB: 5 n units on NB: 81 uA out of B at tt (was 4, notes 17, 18)} 840 700 0 0 0.25 0.25 {layer=4}
+MIB: B sink, 68 uA out of B at tt, gate on BD (MBD's diode),
+W = 40, L = 0.75: vdsat 75 mV at ss_3v0_m40, where B sits
+0.15 V above VSS at X = VREF - 0.15 V (swing row, note 26;
+was W = 20, L = 1 on NB: 24 mV of headroom)} 840 700 0 0 0.25 0.25 {layer=4}
 N 1360 230 1360 190 {lab=A}
 N 1320 260 1300 260 {lab=PD}
 C {lab_pin.sym} 1300 260 0 0 {name=l26 sig_type=std_logic lab=PD}
@@ -235,3 +241,27 @@ drains sitting at D1 and G (architecture,
 section 3: systematic offset; note 18).
 L = 2.5 um: at 0.8 / 1 its narrow channel
 left it 13 mV from triode (note 26)} 820 40 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 300 0 0 {name=MBD W=40 L=0.75 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+N 2020 270 2020 250 {lab=BD}
+C {lab_pin.sym} 2020 250 0 1 {name=l36 sig_type=std_logic lab=BD}
+N 1980 300 1960 300 {lab=BD}
+C {lab_pin.sym} 1960 300 0 0 {name=l37 sig_type=std_logic lab=BD}
+N 2020 330 2020 350 {lab=VSS}
+C {lab_pin.sym} 2020 350 0 1 {name=l38 sig_type=std_logic lab=VSS}
+N 2020 300 2060 300 {lab=VSS}
+C {lab_pin.sym} 2060 300 0 1 {name=l39 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 480 0 0 {name=SN W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+N 2020 450 2020 430 {lab=BD}
+C {lab_pin.sym} 2020 430 0 1 {name=l40 sig_type=std_logic lab=BD}
+N 1980 480 1960 480 {lab=PD}
+C {lab_pin.sym} 1960 480 0 0 {name=l41 sig_type=std_logic lab=PD}
+N 2020 510 2020 530 {lab=VSS}
+C {lab_pin.sym} 2020 530 0 1 {name=l42 sig_type=std_logic lab=VSS}
+N 2020 480 2060 480 {lab=VSS}
+C {lab_pin.sym} 2060 480 0 1 {name=l43 sig_type=std_logic lab=VSS}
+T {MBD: B sink's diode, = MIB (8 x 5 um common
+centroid), fed by MLP's drain current (MIA's):
+B's sink costs no current of its own and runs
+at 1/2 of its old vdsat (note 26). L = 0.75: at
+L = 0.5 the copy falls 30 % over B's swing.
+SN: power-down, BD -> VSS (MIB off)} 1900 560 0 0 0.25 0.25 {layer=4}
