@@ -14,8 +14,8 @@
 # the schematic's (drain gate source body). A size change is an edit of this table;
 # a device added needs its line here and its fingers in a row of the floorplan.
 # Fingers are about 10 um wide; XMFP/XMZP use 5 um so that 6 units each make a
-# common centroid; XMZPC's 164 um is 16 x 10.25; XMIA's 56 um is 8 x 7; XMIB and its
-# diode XMBD are 8 x 5 each, common centroid (d AB BA AB BA d in units of two);
+# common centroid; XMZPC's 82 um is 8 x 10.25; XMIA's 56 um is 8 x 7; XMIB and its
+# diode XMBD are 6 x 5 each, interdigitated (d AB AB AB d in units of two);
 # XM3T, the 2 / 2.5 um systematic-offset trim in parallel with XM3, is one finger at
 # the end of the cascodes' row.
 # ---------------------------------------------------------------------------
@@ -26,14 +26,14 @@ set sizes {
   {ccii_yx XM2   n    40    2    4   10     G    X    T    T}
   {ccii_yx XM3   p    80    1    8   10     E1   D1   VDD  VDD}
   {ccii_yx XM4   p    80    1    8   10     E2   D1   VDD  VDD}
-  {ccii_yx XM3C  p    100   1    10  10     D1   PC   E1   VDD}
-  {ccii_yx XM4C  p    100   1    10  10     G    PC   E2   VDD}
+  {ccii_yx XM3C  p    80    0.75 8   10     D1   PC   E1   VDD}
+  {ccii_yx XM4C  p    80    0.75 8   10     G    PC   E2   VDD}
   {ccii_yx XM3T  p    2    2.5  1   2      E1   D1   VDD  VDD}
   {ccii_yx XMIA  p    56    1    8   7      A    PB   VDD  VDD}
   {ccii_yx XMLP  p    36    0.5  4   9      BD   G    A    A}
   {ccii_yx XMLN  n    12    0.5  2   6      VDD  G    B    B}
-  {ccii_yx XMIB  n    40    0.75 8   5      B    BD   VSS  VSS}
-  {ccii_yx XMBD  n    40    0.75 8   5      BD   BD   VSS  VSS}
+  {ccii_yx XMIB  n    30    0.75 6   5      B    BD   VSS  VSS}
+  {ccii_yx XMBD  n    30    0.75 6   5      BD   BD   VSS  VSS}
   {ccii_yx XMXN  n    20    0.5  4   5      DRP  A    X    X}
   {ccii_yx XMXP  p    60    0.5  6   10     DRN  B    X    X}
   {ccii_yx XSA   n    1     0.5  1   1      A    PD   X    VSS}
@@ -41,10 +41,10 @@ set sizes {
   {ccii_yx XSG   n    1     0.5  1   1      G    PD   X    VSS}
   {ccii_yx XSN   n    1     0.5  1   1      BD   PD   VSS  VSS}
   {ccii_z  XMFP  p    60    0.5  12  5      DRP  GP   VDD  VDD}
-  {ccii_z  XMCP  p    48    1    4   12     GP   PC   DRP  VDD}
+  {ccii_z  XMCP  p    24    0.75 2   12     GP   PC   DRP  VDD}
   {ccii_z  XMSN  n    8     1    1   8      GP   NB   VSS  VSS}
   {ccii_z  XMZP  p    60    0.5  12  5      ZP   GP   VDD  VDD}
-  {ccii_z  XMZPC p    164   1    16  10.25  Z    PC   ZP   VDD}
+  {ccii_z  XMZPC p    82    0.75 8   10.25  Z    PC   ZP   VDD}
   {ccii_z  XMFN  n    20    0.5  4   5      DRN  GN   VSS  VSS}
   {ccii_z  XMCN  n    8     1    2   4      GN   NC   DRN  VSS}
   {ccii_z  XMSP  p    36    1    4   9      E4   PD1  VDD  VDD}
@@ -63,7 +63,7 @@ set sizes {
 set mims {
   {cell    name  W    L    top  bot}
   {ccii_yx XCT   15   15   T    VSS}
-  {ccii_yx XCC   3.5  3.5  G    VSS}
+  {ccii_yx XCC   4.5  4.5  G    VSS}
   {ccii_z  XCZ   23   23   Z    VSS}
 }
 
@@ -90,16 +90,16 @@ set ports(ccii_z)  {VDD VSS DRP DRN Z NB NC PC PD PDB}
 set plan(ccii_yx) {
   { {nwell VDD {XMIA XMIA XMIA XMIA XMIA XMIA XMIA XMIA | XSB}} {nwell A {XMLP XMLP XMLP XMLP}} {nwell X {XMXP XMXP XMXP XMXP XMXP XMXP}} }
   { {dnw B {XMLN XMLN}} {dnw X {XMXN XMXN XMXN XMXN}} }
-  { {psub VSS {d XMT XMT XMT XMT d | d XMBD XMBD XMIB XMIB XMIB XMIB XMBD XMBD XMBD XMBD XMIB XMIB XMIB XMIB XMBD XMBD d | XSA | XSG | XSN}} }
+  { {psub VSS {d XMT XMT XMT XMT d | d XMBD XMBD XMIB XMIB XMBD XMBD XMIB XMIB XMBD XMBD XMIB XMIB d | XSA | XSG | XSN}} }
   { {dnw T {d XM1 XM1 XM2 XM2 XM2 XM2 XM1 XM1 d}} }
   { {nwell VDD {d XM3 XM3 XM4 XM4 XM4 XM4 XM3 XM3 XM3 XM3 XM4 XM4 XM4 XM4 XM3 XM3 d}} }
-  { {nwell VDD {d | XM3C XM3C | XM4C XM4C | XM3C XM3C | XM4C XM4C | XM3C XM3C | XM4C XM4C | XM3C XM3C | XM4C XM4C | XM3C XM3C | XM4C XM4C | d | XM3T}} }
+  { {nwell VDD {d | XM3C XM3C | XM4C XM4C | XM3C XM3C | XM4C XM4C | XM3C XM3C | XM4C XM4C | XM3C XM3C | XM4C XM4C | d | XM3T}} }
 }
 set plan(ccii_z) {
   { {psub VSS {d XMFN XMFN XMZN XMZN XMZN XMZN XMFN XMFN d | XMCN XMCN | XMZNC XMZNC XMZNC}} }
   { {nwell VDD {d XMFP XMFP XMZP XMZP XMZP XMZP XMFP XMFP XMFP XMFP XMZP XMZP XMZP XMZP XMFP XMFP XMFP XMFP XMZP XMZP XMZP XMZP XMFP XMFP d}} }
   { {psub VSS {XMSN | XMSN2 | XSGN}} }
-  { {nwell VDD {XMCP XMCP XMCP XMCP | XMZPC XMZPC XMZPC XMZPC XMZPC XMZPC XMZPC XMZPC XMZPC XMZPC XMZPC XMZPC XMZPC XMZPC XMZPC XMZPC}} }
+  { {nwell VDD {XMCP XMCP | XMZPC XMZPC XMZPC XMZPC XMZPC XMZPC XMZPC XMZPC}} }
   { {nwell VDD {XMSP XMSP XMSP XMSP | XMSPC XMSPC XMSPC XMSPC | XMPD XMPD XMPD XMPD | XMPDC XMPDC XMPDC XMPDC | XSGP}} }
 }
 set side(ccii_yx) right

@@ -26,12 +26,12 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 280 420 0 0 {name=M1 W=40 L=2 nf=1 mult=1 ad
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 720 420 0 1 {name=M2 W=40 L=2 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 320 120 0 1 {name=M3 W=80 L=1 nf=1 mult=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 680 120 0 0 {name=M4 W=80 L=1 nf=1 mult=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 320 260 0 1 {name=M3C W=100 L=1 nf=1 mult=1 ad=29 as=29 pd=200.58 ps=200.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 680 260 0 0 {name=M4C W=100 L=1 nf=1 mult=1 ad=29 as=29 pd=200.58 ps=200.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 320 260 0 1 {name=M3C W=80 L=0.75 nf=1 mult=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 680 260 0 0 {name=M4C W=80 L=0.75 nf=1 mult=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1140 120 0 0 {name=MIA W=56 L=1 nf=1 mult=1 ad=16.24 as=16.24 pd=112.58 ps=112.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1140 260 0 0 {name=MLP W=36 L=0.5 nf=1 mult=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1140 460 0 0 {name=MLN W=12 L=0.5 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1140 620 0 0 {name=MIB W=40 L=0.75 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1140 620 0 0 {name=MIB W=30 L=0.75 nf=1 mult=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1580 260 0 0 {name=MXN W=20 L=0.5 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1580 460 0 0 {name=MXP W=60 L=0.5 nf=1 mult=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1340 260 0 0 {name=SA W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
@@ -216,7 +216,7 @@ VSS). Above ~100 MHz it holds T, so M2 alone
 drives G with the pair's whole gm and the
 mirror's pole leaves the shunt loop: +9 deg
 of phase margin (design notes, note 17)} -80 545 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 270 2 0 {name=CC model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 270 2 0 {name=CC model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
 N 960 300 960 320 {lab=G}
 N 880 320 960 320 {lab=G}
 N 960 320 1060 320 {lab=G}
@@ -241,7 +241,7 @@ drains sitting at D1 and G (architecture,
 section 3: systematic offset; note 18).
 L = 2.5 um: at 0.8 / 1 its narrow channel
 left it 13 mV from triode (note 26)} 820 40 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 300 0 0 {name=MBD W=40 L=0.75 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 300 0 0 {name=MBD W=30 L=0.75 nf=1 mult=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 N 2020 270 2020 250 {lab=BD}
 C {lab_pin.sym} 2020 250 0 1 {name=l36 sig_type=std_logic lab=BD}
 N 1980 300 1960 300 {lab=BD}
