@@ -96,8 +96,9 @@ note 3), W L = 80 um^2 >= 11 um^2 (sigma <= 3.5 mV)} -20 760 0 0 0.25 0.25 {laye
 T {MT: tail from NB, 10 n units:
 162 uA at tt} 520 650 0 0 0.25 0.25 {layer=4}
 T {M3, M4 with the low-voltage cascodes M3C, M4C (gates at PC): equal Vsd
-on M3 and M4, high impedance at G. M3C, M4C at W = 100 (was 60): their lower
-Vsg gives M3, M4 0.19 V of Vsd at ss_3v0_m40, 59 mV over vdsat (note 26). A plain mirror gave 38.7 dB of
+on M3 and M4, high impedance at G. M3C, M4C at W = 80, L = 0.75 (was 60 / 1): Vsg 55 mV
+lower, so M3, M4 keep 0.22 V of Vsd at ss_3v0_m40, 90 mV over vdsat (swing row, note 26), with
+no more gate area on PC (wider L = 1 cascodes slowed PC, note 30). A plain mirror gave 38.7 dB of
 loop gain and 3.5 to 6.6 mV of offset; with the cascode 55 dB, X within
 1.2 mV of Y at tt (design notes, note 3)} -20 -120 0 0 0.25 0.25 {layer=4}
 N 740 420 760 420 {lab=X}
@@ -114,7 +115,7 @@ N 880 450 880 480 {lab=X}
 N 880 480 760 480 {lab=X}
 T {SG: power-down,
 G parks at X (R9)} 820 500 0 0 0.25 0.25 {layer=4}
-T {--- level shifters, 71 and 81 uA at tt:
+T {--- level shifters, 73 and 68 uA at tt:
 buffer G onto the output gates A and B} 880 -200 0 0 0.4 0.4 {layer=4}
 N 1160 90 1160 0 {lab=VDD}
 N 1120 120 1100 120 {lab=PB}
@@ -163,9 +164,9 @@ current feeds MBD, B sink's diode (note 26)} 880 -120 0 0 0.25 0.25 {layer=4}
 T {MLN: n follower G -> B, isolated
 p-well at B (R1)
 MIB: B sink, 68 uA out of B at tt, gate on BD (MBD's diode),
-W = 40, L = 0.75: vdsat 75 mV at ss_3v0_m40, where B sits
-0.15 V above VSS at X = VREF - 0.15 V (swing row, note 26;
-was W = 20, L = 1 on NB: 24 mV of headroom)} 840 700 0 0 0.25 0.25 {layer=4}
+W = 30, L = 0.75: vdsat 83 mV at ss_3v0_m40, where B sits
+0.15 V above VSS at X = VREF - 0.15 V: 71 mV of headroom
+(swing row, note 26; was W = 20, L = 1 on NB: 24 mV)} 840 700 0 0 0.25 0.25 {layer=4}
 N 1360 230 1360 190 {lab=A}
 N 1320 260 1300 260 {lab=PD}
 C {lab_pin.sym} 1300 260 0 0 {name=l26 sig_type=std_logic lab=PD}
@@ -222,12 +223,14 @@ N 880 320 960 320 {lab=G}
 N 960 320 1060 320 {lab=G}
 N 960 240 960 220 {lab=VSS}
 C {lab_pin.sym} 960 220 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {CC: 3.5 x 3.5 um MIM, 27 fF
-on G (top plate G, bottom
+T {CC: 4.5 x 4.5 um MIM, about
+44 fF on G (top plate G, bottom
 plate VSS): sets the shunt
 loop's crossover at 200 to
-280 MHz, below the poles of
-A, B and X (notes 17, 18)} 850 120 0 0 0.25 0.25 {layer=4}
+300 MHz, below the poles of
+A, B and X (notes 17, 18; 3.5
+-> 4.5 um: +1 deg for B's
+wider sink, note 26)} 850 120 0 0 0.25 0.25 {layer=4}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 190 0 1 {name=M3T W=2 L=2.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 N 440 190 500 190 {lab=D1}
 N 400 220 300 220 {lab=E1}
@@ -259,9 +262,10 @@ N 2020 510 2020 530 {lab=VSS}
 C {lab_pin.sym} 2020 530 0 1 {name=l42 sig_type=std_logic lab=VSS}
 N 2020 480 2060 480 {lab=VSS}
 C {lab_pin.sym} 2060 480 0 1 {name=l43 sig_type=std_logic lab=VSS}
-T {MBD: B sink's diode, = MIB (8 x 5 um common
-centroid), fed by MLP's drain current (MIA's):
-B's sink costs no current of its own and runs
-at 1/2 of its old vdsat (note 26). L = 0.75: at
-L = 0.5 the copy falls 30 % over B's swing.
+T {MBD: B sink's diode, = MIB (6 x 5 um,
+interdigitated), fed by MLP's drain current
+(MIA's): B's sink costs no current of its own
+and runs at 0.63 of its old vdsat (note 26).
+L = 0.75: at L = 0.5 the copy falls 30 % over
+B's swing; at L = 1 it needs twice the width.
 SN: power-down, BD -> VSS (MIB off)} 1900 560 0 0 0.25 0.25 {layer=4}

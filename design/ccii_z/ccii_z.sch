@@ -69,9 +69,9 @@ at 1.7x width alpha rose at ss_3v0_m40 but the
 larger gate capacitance on GP made the loop peak
 (design notes, note 14): kept} 0 -150 0 0 0.25 0.25 {layer=4}
 T {MCP: common gate, gate at PC:
-holds DRP near VDD - 0.3 V (R2); W = 48 (was 24):
-its lower Vsg gives MFP 50 mV more headroom at
-ss_3v0_m40 (swing row, design notes, note 26)} 20 280 0 0 0.25 0.25 {layer=4}
+holds DRP near VDD - 0.3 V (R2); L = 0.75 (was 1):
+its Vsg 57 mV lower gives MFP 43 mV more headroom
+at ss_3v0_m40 (swing row, design notes, note 26)} 20 280 0 0 0.25 0.25 {layer=4}
 T {MSN: the p sensor's bias
 current, from NB} 20 430 0 0 0.25 0.25 {layer=4}
 N 700 90 700 0 {lab=VDD}
@@ -94,7 +94,7 @@ C {lab_pin.sym} 1360 260 0 1 {name=l12 sig_type=std_logic lab=PC}
 N 1300 260 1200 260 {lab=VDD}
 C {lab_pin.sym} 1200 260 0 0 {name=l13 sig_type=std_logic lab=VDD}
 T {MZP = MFP: copy of the DRP current into Z;
-MZPC W = 164: the same current density as MCP,
+MZPC W = 82, L = 0.75: the same current density as MCP,
 so the copy's drain sits within 15 mV of the
 sensor's (design notes, note 5)} 1420 40 0 0 0.25 0.25 {layer=4}
 T {--- n sensor at DRN, its bias and its copy into Z} 0 490 0 0 0.4 0.4 {layer=4}
