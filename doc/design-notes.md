@@ -201,9 +201,10 @@ design/texor.spice; "extracted" means ccii_yx and ccii_z from layout/core.tcl.
     fingers. Fix: `show` prints every MOS at each operating point and
     benches/swing_post.tcl takes every conducting device of ccii_yx, ccii_z
     and outbuf by its instance path.
-26. **The swing row (50 mV of headroom everywhere on the signal path) stays
-    short: 24 mV at ss_3v0_m40.** Three attempts (`signoff sim` of the swing
-    bench with the extracted core, 2026-12-25): (1) outbuf's sink redesigned
+26. **The swing row (50 mV of headroom everywhere on the signal path) was
+    short: 24 mV at ss_3v0_m40; met at the fourth attempt.** Runs: `signoff
+    sim signoff/texor.toml swing --samples 0` with the extracted core,
+    2026-12-25. Three attempts left it short: (1) outbuf's sink redesigned
     (note 24): outbuf's own devices went from -115 mV to 57 mV or more, and the
     row's least margin moved into ccii_yx and ccii_z; (2) the offset trim
     XM3T at 0.8 / 1 um sat 13 mV from triode at ff_3v6_m40 (its narrow
@@ -212,9 +213,35 @@ design/texor.spice; "extracted" means ccii_yx and ccii_z from layout/core.tcl.
     B sink XMIB at L = 0.5 um (W = 10 um): 52 mV at ss_3v0_85 but 26 mV at
     ss_3v0_m40, and the short sink copies NB's L = 1 um reference at a higher
     ratio, so the supply rose to 4.0 mW at tt (4.7 mW at W = 20): rejected.
-    What is left: XMIB sits under B = X - Vsg(XMXP), and at -40 C with slow
-    devices XMXP's threshold leaves it 24 mV at X = VREF - 0.15 V. Listed in
-    signoff/pending with these figures.
+    XMIB sits under B = X - Vsg(XMXP): at -40 C with slow devices B is
+    0.156 V at X = VREF - 0.15 V against XMIB's vdsat of 132 mV. Under it, at
+    ss_3v0_m40, two more devices were short and hidden by it: ccii_yx's mirror
+    XM3/XM4 (28 mV) and ccii_z's p sensor XMFP/XMZP (26 mV), both under a
+    cascode on PC whose drop falls at -40 C.
+    (4) Fix: B's sink from its own diode, and the PC cascodes at L = 0.75 um.
+    XMIB (W = 30, L = 0.75 um) mirrors XMBD, a diode of its size that takes
+    MLP's drain current (MIA's, which went to VSS): the sink costs no current
+    of its own, runs at 83 mV of vdsat and keeps 71 mV at ss_3v0_m40; XSN
+    holds the diode at VSS in power-down. XMIA 60 -> 56 um holds the X
+    quiescent (91 uA at tt against 90) now that MLP's smaller Vsd raises its
+    Vsg. The cascodes XM3C/XM4C (80 um, was 60) and ccii_z's XMCP/XMZPC
+    (same widths) at L = 0.75 um have a Vsg 55 mV lower and no more gate on
+    PC (note 30): XM3/XM4 keep 90 mV, XMFP/XMZP 69 mV. Row: 53.96 mV at
+    ss_3v0_m40 (ccii_z's XMPD/XMSP, untouched), 52.33 mV at ss_3v0_85 (the
+    tail XMT), 105 mV at tt. Crossings (signoff/crossings.toml, swing only):
+    17.1 mV at ss_3v0_m40_rclow (XMIB: B at 0.11 V under the larger X
+    quiescent of low resistors; XMIB at 40 um gave 28 mV), -15.2 mV at
+    ff_3v0_85 (the tail XMT, T at 0.28 V; XMIB has 176 mV there), 65 mV at
+    ss_3v6_m40. Costs, against the same benches before (tt_3v3_27 and
+    ss_3v0_m40 unless named): supply 1.1548 mA at tt (was 1.1631); in-amplifier
+    shunt margin +2 46.7 deg at ff_3v6_85 (was 52.1), 48.0 at tt (53.3);
+    THD at 10 MHz -50.7 dBc at ss_3v0_m40 (was -55.7; ccii_z's cascode change
+    alone takes 5 dB of it, its cause not isolated), -52.9 at ss_3v0_85;
+    step overshoot +4 5.97 % at ff_3v6_m40 (3.12); wake-up 135 ns at
+    ss_3v0_m40 (170); offset rms over 30 samples 5.52 mV at tt, 6.20 at
+    ff_3v6_85. On the way: XMIB at 60 um, L = 1 took about 5 deg of shunt margin
+    (B's and BD's capacitance); a diode fed by its own PB copy instead of MLP
+    gave none of it back and cost 22 uA; CC 3.5 -> 4.5 um gives back 1 to 2 deg.
 27. **The first-order model missed the transistors' bandwidth by half.**
     BW = 1/(2 pi Cz (Rf + G Rx)) with this corner's extracted Cz, Rf and Rx
     gives 64 MHz at tt against the transistors' 129 MHz. Cause: ccii_yx's
@@ -236,3 +263,12 @@ design/texor.spice; "extracted" means ccii_yx and ccii_z from layout/core.tcl.
     Fix: the bench starts rst_n and PD unknown, as before a power-on reset,
     and asserts them at 3 ns; the RTL was right (its clear is a level in
     the cells).
+30. **Wider cascodes on PC slowed wake-up to 266 ns at ss_3v0_m40** (wake
+    bench, `signoff sim`, 2026-12-25, on the first cut of note 26's fourth
+    attempt: XM3C/XM4C 60 -> 100 um, XMCP 24 -> 48 um, XMZPC 82 -> 164 um,
+    all at L = 1). Cause: they added about 190 um^2 of gate to PC, whose
+    bias branch charges it slowly (design review R18): PC settled at 365 ns,
+    every p cascode off until then. Fix: the cascodes at L = 0.75 um with
+    their old widths (XM3C/XM4C 80 um), which lowers Vsg more than twice the
+    width did and carries less gate than before: PC settles at 195 ns and
+    wake-up takes 135 ns at ss_3v0_m40 (was 170 ns).
