@@ -268,4 +268,4 @@ interdigitated), fed by MLP's drain current
 and runs at 0.63 of its old vdsat (note 26).
 L = 0.75: at L = 0.5 the copy falls 30 % over
 B's swing; at L = 1 it needs twice the width.
-SN: power-down, BD -> VSS (MIB off)} 1900 560 0 0 0.25 0.25 {layer=4}
+SN: power-down, BD -> VSS (MIB off)} 2160 250 0 0 0.25 0.25 {layer=4}
