@@ -8,14 +8,18 @@ deliberate test bug. None is a switch in the product.
 | fault | block | the slip | caught by | finding |
 |---|---|---|---|---|
 | `no_injector` | bias (circuit) | the start-up injector's two devices left out | row wakeup: the wake bench's alive guard withholds wake_ns (the amplifier stays dead, VOUT held at VREF by the load) | R7 |
-| `rg2_long` | fbnet (circuit) | Rg2 drawn 3.93 um long for 2.93 um, in the schematic and its netlist | row bw_ratio: gain +4 falls to 3.61, outside 4 +- 2 %, and the ac bench withholds bw_ratio | R6 |
+| `rg2_long` | fbnet (circuit) | Rg2 given 9 unit resistors for 8, in the schematic, its netlist and the drawn row of layout/fbnet.tcl alike (LVS matches) | row bw_ratio: gain +4 falls to about 3.8 (gain4/gain2 about 1.90), outside 2 +- 2 %, and the ac bench withholds bw_ratio | R6 |
 | `core_pair_drains_crossed` | ccii_yx (layout) | the like pair's drains crossed in layout/core.tcl | LVS of signoff/core.toml | R1, core |
+| `fbnet_unit_missing` | fbnet (layout) | one unit resistor of Rg2 left out of the drawn row in layout/fbnet.tcl (7 units in series against the schematic's 8) | LVS of fbnet in signoff/core.toml | R6, fbnet drawn |
 | `seq_count_short` | rtl/seq.sv (logic) | the count compared one short (N - 2 for N - 1): READY a clock early | row seq_bench: the bench times every READY rise against N+1 to N+2 clocks (31 of its checks fail) | R10 |
 
 ## The circuit fault seen through the model
 
-The issue asks that the second circuit fault also moves the model's matching
-figure when the model is extracted from the faulted cell. Run:
+The second circuit fault also moves the model's matching figure when the model
+is extracted from the faulted cell. The table below is the run of the fault's
+first form (Rg2 3.93 um long for 2.93 um, in the schematic only, before fbnet
+was drawn); the present form (one unit too many in schematic and layout) was
+not run through the model bench. Run:
 `signoff sim` of the model bench at tt_3v3_27 with fbnet's [[cell]] pointed
 at a copy carrying tests/faults/rg2_long.patch (a development configuration,
 not committed), 2026-12-25; the clean column is the same bench in
