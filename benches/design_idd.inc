@@ -1,22 +1,22 @@
 * Texor: design supply current, enabled, by corner, for the alive guard of the
 * start-up and offset benches (Texor specification, section 3, "Alive": within
 * +-25 % of this value). Values: the nominal design's enabled VDD current with the
-* input at VREF, ccii_yx and ccii_z extracted (layout/core.tcl), the other cells
-* as schematics: the power bench, `signoff sim signoff/texor.toml power` at each
-* corner, 2026-12-25.
+* input at VREF, ccii_yx, ccii_z, outbuf and fbnet extracted (layout/*.tcl), bias
+* as its schematic: the power bench, `signoff sim signoff/texor.toml power` at
+* each corner, 2026-12-25.
 * Update them here, in one place, when the design's currents move.
 *
 *   corner       VDD   temp   Idd
-*   tt_3v3_27    3.3    27    1.162 mA
-*   ss_3v0_m40   3.0   -40    0.598 mA
-*   ss_3v0_85    3.0    85    1.159 mA
-*   ff_3v6_m40   3.6   -40    1.071 mA
-*   ff_3v6_85    3.6    85    2.123 mA
-.param idd_tt_3v3_27 = 0.001162
-.param idd_ss_3v0_m40 = 0.000598
-.param idd_ss_3v0_85 = 0.001159
-.param idd_ff_3v6_m40 = 0.001071
-.param idd_ff_3v6_85 = 0.002123
+*   tt_3v3_27    3.3    27    1.103 mA
+*   ss_3v0_m40   3.0   -40    0.567 mA
+*   ss_3v0_85    3.0    85    1.047 mA
+*   ff_3v6_m40   3.6   -40    1.124 mA
+*   ff_3v6_85    3.6    85    1.956 mA
+.param idd_tt_3v3_27 = 0.001103
+.param idd_ss_3v0_m40 = 0.000567
+.param idd_ss_3v0_85 = 0.001047
+.param idd_ff_3v6_m40 = 0.001124
+.param idd_ff_3v6_85 = 0.001956
 * The deck knows its corner only by (vdd, temperature). The node idd_design
 * carries the design current in amperes as a voltage; a pair not in the table
 * gives 0, and the guard then withholds the figure.

@@ -15,15 +15,15 @@
 # area). Where that moves a translinear pair's finger widths apart, change nf instead
 # and list the fingers in the floorplan. Fingers are about 10 um wide; the translinear pairs share
 # their finger: XMLN and XMON 10 um (2 and 15 fingers, ratio 7.5), XMLP 10.7 and XMOP
-# 10 um (10 and 80 fingers). The sink mirror XMBD : XMIB = 1 : 1 (L = 1) is 12 : 12 fingers
+# 10 um (10 and 80 fingers). The sink mirror XMBD : XMIB = 1 : 1 (L = 1) is 16 : 16 fingers
 # of 12.5 um. XMIA's 44 um is 4 x 11 at L = 1. The power-down switches are one finger.
 # ---------------------------------------------------------------------------
 set sizes {
   {cell   name  type W    L    nf  wf    d    g    s    b}
   {outbuf XMIA  p    44   1    4   11    A    PB   VDD  VDD}
   {outbuf XMLP  p    107  0.5  10  10.7  NS   Z    A    A}
-  {outbuf XMBD  n    150  1    12  12.5  NS   NS   VSS  VSS}
-  {outbuf XMIB  n    150  1    12  12.5  B    NS   VSS  VSS}
+  {outbuf XMBD  n    200  1    16  12.5  NS   NS   VSS  VSS}
+  {outbuf XMIB  n    200  1    16  12.5  B    NS   VSS  VSS}
   {outbuf XMLN  n    20   0.5  2   10    VDD  Z    B    B}
   {outbuf XMON  n    150  0.5  15  10    VDD  A    OUT  OUT}
   {outbuf XMOP  p    800  0.5  80  10    VSS  B    OUT  OUT}
@@ -55,11 +55,11 @@ set unused(outbuf) {NB}
 # its guard ring; dummies end each matched segment (XMON's 15 fingers are 8 | 7, so
 # that both ends reach a dummy at OUT). XMOP's other 60 fingers fill rows 4 and 5 in
 # two n-wells at OUT above it. The sink mirror XMBD / XMIB is common-centroid in row 1:
-# d BD IB BD IB BD IB IB BD IB BD IB BD d (a unit is two fingers on one drain). XMIA (A's source)
+# d BD IB BD IB BD IB BD IB IB BD IB BD IB BD IB BD d (a unit is two fingers on one drain). XMIA (A's source)
 # sits over XMLP in row 4. The channel is on the left, facing ccii_z, Z outermost.
 # ---------------------------------------------------------------------------
 set plan(outbuf) {
-  { {psub VSS {d XMBD XMBD XMIB XMIB XMBD XMBD XMIB XMIB XMBD XMBD XMIB XMIB XMIB XMIB XMBD XMBD XMIB XMIB XMBD XMBD XMIB XMIB XMBD XMBD d | XSN | XSA | XSZ}} }
+  { {psub VSS {d XMBD XMBD XMIB XMIB XMBD XMBD XMIB XMIB XMBD XMBD XMIB XMIB XMBD XMBD XMIB XMIB XMIB XMIB XMBD XMBD XMIB XMIB XMBD XMBD XMIB XMIB XMBD XMBD XMIB XMIB XMBD XMBD d | XSN | XSA | XSZ}} }
   { {dnw B {d XMLN XMLN d}} {dnw OUT {d XMON XMON XMON XMON XMON XMON XMON XMON | XMON XMON XMON XMON XMON XMON XMON d}} }
   { {nwell OUT {d XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP d}} {nwell A {d XMLP XMLP XMLP XMLP XMLP XMLP XMLP XMLP XMLP XMLP d}} }
   { {nwell OUT {d XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP d}} {nwell VDD {d XMIA XMIA XMIA XMIA d | XSB}} }

@@ -28,7 +28,7 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 320 120 0 1 {name=M3 W=80 L=1 nf=1 mult=1 ad
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 680 120 0 0 {name=M4 W=80 L=1 nf=1 mult=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 320 260 0 1 {name=M3C W=80 L=0.75 nf=1 mult=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 680 260 0 0 {name=M4C W=80 L=0.75 nf=1 mult=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1140 120 0 0 {name=MIA W=56 L=1 nf=1 mult=1 ad=16.24 as=16.24 pd=112.58 ps=112.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1140 120 0 0 {name=MIA W=52 L=1 nf=1 mult=1 ad=15.08 as=15.08 pd=104.58 ps=104.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1140 260 0 0 {name=MLP W=36 L=0.5 nf=1 mult=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1140 460 0 0 {name=MLN W=12 L=0.5 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1140 620 0 0 {name=MIB W=30 L=0.75 nf=1 mult=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
@@ -156,9 +156,9 @@ N 1160 620 1260 620 {lab=VSS}
 C {lab_pin.sym} 1260 620 0 1 {name=l24 sig_type=std_logic lab=VSS}
 N 1160 650 1160 680 {lab=VSS}
 C {lab_pin.sym} 1160 680 0 0 {name=l25 sig_type=std_logic lab=VSS}
-T {MIA: p source on PB, W = 56: 73 uA into A at tt (notes 17,
-18; 60 -> 56 with MLP's drain on BD, note 26: X quiescent
-91 uA at tt, supply not raised)
+T {MIA: p source on PB, W = 52: 68 uA into A at tt (notes 17,
+18; 60 -> 56 with MLP's drain on BD, note 26; 56 -> 52 for
+power over mismatch, note 34: X quiescent 86 uA at tt)
 MLP: p follower G -> A, own n-well at A (R1); its drain
 current feeds MBD, B sink's diode (note 26)} 880 -120 0 0 0.25 0.25 {layer=4}
 T {MLN: n follower G -> B, isolated

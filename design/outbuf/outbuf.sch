@@ -67,14 +67,14 @@ N 120 260 120 290 {lab=NS}
 C {lab_wire.sym} 120 200 0 0 {name=l3 sig_type=std_logic lab=NS}
 N 120 200 280 200 {lab=NS}
 N 280 200 380 200 {lab=NS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 320 0 0 {name=MBD W=150 L=1 nf=12 mult=1 ad=43.5 as=43.5 pd=300.58 ps=300.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 320 0 0 {name=MBD W=200 L=1 nf=16 mult=1 ad=58 as=58 pd=400.58 ps=400.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 N 80 320 60 320 {lab=NS}
 N 60 320 60 260 {lab=NS}
 N 60 260 120 260 {lab=NS}
 N 120 350 120 420 {lab=VSS}
 N 120 320 150 320 {lab=VSS}
 N 150 320 150 420 {lab=VSS}
-T {MBD 150/1: the sink's diode, 1 : 1
+T {MBD 200/1: the sink's diode, 1 : 1
 with MIB, carrying MLP's current; weak
 inversion, so MIB's Vdsat is ~50 mV
 at ss_3v0_m40. L = 1: the copy ratio
@@ -103,15 +103,17 @@ N 420 160 420 170 {lab=B}
 C {lab_wire.sym} 420 160 0 0 {name=l8 sig_type=std_logic lab=B}
 N 420 160 580 160 {lab=B}
 N 580 160 680 160 {lab=B}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 200 0 0 {name=MIB W=150 L=1 nf=12 mult=1 ad=43.5 as=43.5 pd=300.58 ps=300.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 200 0 0 {name=MIB W=200 L=1 nf=16 mult=1 ad=58 as=58 pd=400.58 ps=400.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 N 420 230 420 420 {lab=VSS}
 N 420 200 450 200 {lab=VSS}
 N 450 200 450 420 {lab=VSS}
-T {MIB 100/0.5: sink under B, 63 uA tt,
-24 uA ss_3v0_m40. B falls to 0.10 V at
-VOUT = VREF - 0.25 V sinking 150 uA
-(ss_3v0_m40): weak inversion keeps it
->= 57 mV out of triode (swing bench).} 480 250 0 0 0.2 0.2 {}
+T {MIB 200/1: sink under B, 57 uA tt,
+31 uA ss_3v0_m40 (= MLP's, through
+MBD). B falls to ~0.1 V at VOUT =
+VREF - 0.25 V sinking 150 uA at
+ss_3v0_m40: weak inversion and W = 200
+keep it >= 53 mV out of triode (swing
+bench; at W = 150, 49 mV).} 480 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 260 320 0 0 {name=SN W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 N 280 200 280 290 {lab=NS}
 N 280 350 280 420 {lab=VSS}
