@@ -261,14 +261,14 @@ proc roots {c} {
                  [c/ [c+ [cr [expr {-$q1}]] $d] [cr [expr {2.0*$q2}]]]]
 }
 # poles and residues (1/ns) of x0 N(S)/D(S), S = s/(2 pi FN): r_k = x0 N(S_k)/D'(S_k) 2 pi FN
-proc poleres {x0 b c} {
+proc poleres {name x0 b c} {
     global FN PI
     set w [expr {2.0*$PI*$FN*1e-9}]
     set out {}
     foreach S [roots $c] {
         set r [c* [cr [expr {$x0*$w}]] [c/ [cpoly [concat 1.0 $b] $S] [cdpoly [concat 1.0 $c] $S]]]
         set p [c* $S [cr $w]]
-        if {[lindex $p 0] >= 0} { fail "a fitted pole lies in the right half-plane ($p /ns)" }
+        if {[lindex $p 0] >= 0} { fail "a fitted pole of $name lies in the right half-plane ($p /ns)" }
         lappend out [list $p $r]
     }
     return $out
@@ -597,10 +597,10 @@ foreach {k v} [list a0 $a0 alpha0 $al0 ob_gain $g0 lx $lx cz $cz rz $rz rout $ro
 }
 lassign [ratfit $ya $a0 2 3] yb yc yerr
 lassign [ratfit $yal $al0 1 2] ab ac aerr
-lassign [ratfit $og $g0 0 2] gb gc gerr
-set pr(yx) [poleres $a0 $yb $yc]
-set pr(al) [poleres $al0 $ab $ac]
-set pr(ob) [poleres $g0 $gb $gc]
+lassign [ratfit $og $g0 1 2] gb gc gerr
+set pr(yx) [poleres a(s) $a0 $yb $yc]
+set pr(al) [poleres alpha(s) $al0 $ab $ac]
+set pr(ob) [poleres g_ob(s) $g0 $gb $gc]
 # input-referred offset at gain +2 (Texor architecture, section 1). At m_yx's
 # operating point X sits vos_yx from Y and drives ix0 into fbnet, and Z (held at
 # VREF) takes izq: the mirrors give izq - alpha ix0 at no X current. Closed, Z

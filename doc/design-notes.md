@@ -379,3 +379,18 @@ design/texor.spice; "extracted" means ccii_yx and ccii_z from layout/core.tcl.
     their old widths (XM3C/XM4C 80 um), which lowers Vsg more than twice the
     width did and carries less gate than before: PC settles at 195 ns and
     wake-up takes 135 ns at ss_3v0_m40 (was 170 ns).
+
+## The model on the redrawn design
+
+36. **The model's fit of outbuf's gain put a pole in the right half-plane**
+    (59.3 /ns at ss_3v0_m40; `make seq-params`, 2026-12-25, once outbuf's
+    sink was at L = 1 um and ccii_yx's B sink on its own diode): the model
+    bench stopped with no bw_err_pct. Cause: g(s) was fitted all-pole,
+    g0/(1 + c1 S + c2 S^2), and the new outbuf's response over 1 to 300 MHz
+    carries a little phase lead that two poles can only follow with one of
+    them unstable. Fix: one zero in the fit, g0 (1 + b1 S)/(1 + c1 S + c2
+    S^2); the model keeps its two-pole partial-fraction form (the zero goes
+    into the residues). The fitter now names the response whose pole is
+    unstable. model_bw: 1.6 to 7.2 % over the five corners (`signoff sim
+    signoff/texor.toml model`, 2026-12-25); the Y-X gain's fit misfit rose
+    to 12.5 % at ss_3v0_m40 with the new ccii_yx, within the row.

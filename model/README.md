@@ -77,7 +77,7 @@ opened at Rf's output end (held at VREF).
 | alpha0, al_p*, al_r* | Z mirrors' gain alpha(s) | m_z: 1 A into X with Z free (held at DC by 1 GH): alpha = Yz vz / ix; fitted alpha0 (1 + b1 S)/(1 + c1 S + c2 S^2) |
 | cz_pf, rz_kohm | Z node | m_z: 1 A into Z gives Yz(f); Rz = 1/Re Yz at 100 kHz; Cz from Zz = Rz/(1 + s Rz Cz) fitted over 1 to 300 MHz |
 | izmax_p_ua, izmax_n_ua | Z current limits (slew of Z: izmax/Cz) | m_yx: X held at VREF, Y swept +-0.5 V, largest Z current each way |
-| ob_gain, ob_p*, ob_r* | outbuf's unloaded gain g(s) | m_ob: Z driven, OUT loaded by the bench load: g = vo (1 + Zout Yl); fitted g0/(1 + c1 S + c2 S^2) |
+| ob_gain, ob_p*, ob_r* | outbuf's unloaded gain g(s) | m_ob: Z driven, OUT loaded by the bench load: g = vo (1 + Zout Yl); fitted g0 (1 + b1 S)/(1 + c1 S + c2 S^2) (one zero: the all-pole fit put a pole in the right half-plane at ss_3v0_m40 once outbuf's sink moved to L = 1 um: design notes, note 36) |
 | rout_ohm, lout_nh | outbuf output impedance | m_ob: 1 A into OUT with Z at AC ground, the load taken out: Re Zout at 100 kHz, L from Im Zout, least squares |
 | iob_p_ua, iob_n_ua | outbuf output current limits | m_ob: OUT held at VREF, Z swept +-1 V |
 | rf_ohm, rg1_ohm, rg2_ohm | fbnet resistors (Rg2 with the switch's Ron) | m_fb: fbnet alone, admittances at 100 kHz at GAIN4 = 0 and 1 |
@@ -90,8 +90,9 @@ opened at Rf's output end (held at VREF).
 | cl_pf, rl_kohm | bench load | Texor specification, section 2 |
 
 extract.tcl also prints each fit's largest misfit over the band
-(yx_fit_err_pct 0.5 to 4.9 %, alpha 0.5 to 1.7 %, outbuf 0.9 to 2.5 %, Z node
-1.9 to 5.1 % over the corners) and the transistors' figures from m_ac
+(on the design of 2026-12-25 with four cells drawn: yx_fit_err_pct 0.8 to
+12.5 %, alpha 0.4 to 1.6 %, outbuf 0.7 to 3.6 % over the corners, `signoff
+sim signoff/texor.toml model`) and the transistors' figures from m_ac
 (benches/ac.sp run through the same header and cells): tr_gain2, tr_gain4,
 tr_bw2_mhz, tr_bw4_mhz.
 
