@@ -42,14 +42,14 @@ set sizes {
   {ccii_yx XSN   n    1     0.5  1   1      BD   PD   VSS  VSS}
   {ccii_z  XMFP  p    60    0.5  12  5      DRP  GP   VDD  VDD}
   {ccii_z  XMCP  p    24    0.75 2   12     GP   PC   DRP  VDD}
-  {ccii_z  XMSN  n    6     1    1   6      GP   NB   VSS  VSS}
+  {ccii_z  XMSN  n    5     1    1   5      GP   NB   VSS  VSS}
   {ccii_z  XMZP  p    60    0.5  12  5      ZP   GP   VDD  VDD}
   {ccii_z  XMZPC p    82    0.75 8   10.25  Z    PC   ZP   VDD}
   {ccii_z  XMFN  n    20    0.5  4   5      DRN  GN   VSS  VSS}
   {ccii_z  XMCN  n    8     1    2   4      GN   NC   DRN  VSS}
   {ccii_z  XMSP  p    36    1    4   9      E4   PD1  VDD  VDD}
   {ccii_z  XMSPC p    36    1    4   9      GN   PC   E4   VDD}
-  {ccii_z  XMSN2 n    6     1    1   6      PD1  NB   VSS  VSS}
+  {ccii_z  XMSN2 n    5     1    1   5      PD1  NB   VSS  VSS}
   {ccii_z  XMPD  p    36    1    4   9      E3   PD1  VDD  VDD}
   {ccii_z  XMPDC p    36    1    4   9      PD1  PC   E3   VDD}
   {ccii_z  XMZN  n    20    0.5  4   5      ZN   GN   VSS  VSS}
@@ -64,7 +64,7 @@ set mims {
   {cell    name  W    L    top  bot}
   {ccii_yx XCT   15   15   T    VSS}
   {ccii_yx XCC   4.5  4.5  G    VSS}
-  {ccii_z  XCZ   23   23   Z    VSS}
+  {ccii_z  XCZ   24.5 24.5 Z    VSS}
 }
 
 # Ports, in the order of each schematic's .subckt line.

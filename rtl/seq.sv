@@ -5,21 +5,19 @@
 // clears the counter and READY at once (asynchronously), so a PD pulse of any
 // width restarts the count; release is synchronous, through the two flops.
 // READY then rises N+1 to N+2 clocks after PD falls (the spread is PD's phase
-// against the clock): with N = 5 and 20 ns clocks, 120 to 140 ns.
+// against the clock): with N = 6 and 20 ns clocks, 140 to 160 ns.
 //
 // N: the slowest wake-up over the 30 fixed-seed mismatch samples at ss_3v0_m40,
-// the slowest corner, is 85.0 ns (wake bench, row wakeup_z_high_mc: Z held at
-// VDD through power-down; 57.2 ns after a full power-down; `signoff sim
+// the slowest corner, is 106.1 ns (wake bench, row wakeup_z_high_mc: Z held at
+// VDD through power-down; 76.0 ns after a full power-down; `signoff sim
 // signoff/texor.toml wake --corner ss_3v0_m40 --samples 30`, 2026-12-25). One
-// clock on top gives 105 ns; the earliest READY, (N+1) clocks, must not come
-// before it: N + 1 = 6 clocks = 120 ns. The ready bench's own wake-up figures
-// (VOUT within 4 mV and supply current within 2 %, PD pulses of 5 to 25 ns)
-// reach 66 ns at the nominal sample there.
+// clock on top gives 126.1 ns; the earliest READY, (N+1) clocks, must not come
+// before it: N + 1 = 7 clocks = 140 ns.
 `default_nettype none
 `timescale 1ns / 1ps
 
 module seq #(
-    parameter int N = 5               // clocks counted after the synchroniser
+    parameter int N = 6               // clocks counted after the synchroniser
 ) (
     input  wire  clk,                 // 50 MHz, from the bench
     input  wire  rst_n,               // power-on reset of the supply domain

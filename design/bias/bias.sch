@@ -31,10 +31,10 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2020 120 0 0 {name=pnb W=2.34 L=2.2 nf=1 mul
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2060 360 0 1 {name=dnb W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 720 360 0 1 {name=npb W=1.83 L=2.2 nf=1 mult=1 ad=0.5307 as=0.5307 pd=4.24 ps=4.24 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 680 120 0 0 {name=dpb W=12 L=1 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 320 120 0 1 {name=pnc W=9 L=1 nf=1 mult=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 280 360 0 0 {name=mnc W=1.3 L=2 nf=1 mult=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2420 360 0 0 {name=npc W=8.5 L=1 nf=1 mult=1 ad=2.465 as=2.465 pd=17.58 ps=17.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2420 120 0 0 {name=ppc W=9 L=2 nf=1 mult=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 320 120 0 1 {name=pnc W=6.75 L=1 nf=1 mult=1 ad=1.9575 as=1.9575 pd=14.08 ps=14.08 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 280 360 0 0 {name=mnc W=1.0 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2420 360 0 0 {name=npc W=7.3 L=1 nf=1 mult=1 ad=2.117 as=2.117 pd=15.18 ps=15.18 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2420 120 0 0 {name=ppc W=6.75 L=2 nf=1 mult=1 ad=1.9575 as=1.9575 pd=14.08 ps=14.08 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 140 1200 0 0 {name=ns W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 140 920 0 0 {name=pr1 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 140 1040 0 0 {name=pr2 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
@@ -79,10 +79,10 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 280 460 0 0 {name=snc W=2 L=0.5 nf=1 mult=1 
 C {lab_pin.sym} 260 460 0 0 {name=l6 sig_type=std_logic lab=PDB}
 N 300 460 340 460 {lab=VSS}
 C {lab_pin.sym} 340 460 0 1 {name=l200 sig_type=std_logic lab=VSS}
-T {Xpnc: ~0.8 p unit on PB: ~13 uA; from the line,
+T {Xpnc: ~0.56 p unit on PB: ~10 uA; from the line,
 not the core, so a start-up overshoot reaches NC
-filtered; twice the old 7 uA halves NC's 1/gm} 20 -110 0 0 0.25 0.25 {layer=4}
-T {Xmnc: W/L = 0.65 at ~13 uA: a Vgs
+filtered; 1.5 x the old 7 uA for NC's 1/gm} 20 -110 0 0 0.25 0.25 {layer=4}
+T {Xmnc: W/L = 0.5 at ~10 uA: a Vgs
 0.3 V above the cascodes' (their Vov
 plus the margin), body effect
 included; no series resistor, so
@@ -205,7 +205,7 @@ NB gives 15 uA in a unit;
 gm/C sets NB's pole} 1900 420 0 0 0.25 0.25 {layer=4}
 T {--- PC: cascode replica} 2300 -170 0 0 0.4 0.4 {layer=4}
 N 2440 10 2440 0 {lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2420 40 0 0 {name=spc W=8 L=0.5 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2420 40 0 0 {name=spc W=6 L=0.5 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {lab_pin.sym} 2400 40 0 0 {name=l23 sig_type=std_logic lab=PD}
 N 2440 40 2540 40 {lab=VDD}
 C {lab_pin.sym} 2540 40 0 1 {name=l201 sig_type=std_logic lab=VDD}
@@ -228,16 +228,16 @@ T {Xspc: opens PC's diode in power-down,
 when Xcpc holds PC at VSS; ~1 kohm on
 (the old 50 kohm IR drop was PC's
 80 ns pole at ss_3v0_m40)} 2300 -110 0 0 0.25 0.25 {layer=4}
-T {Xppc: W/L = 4.5 at ~30 uA: a Vsg
+T {Xppc: W/L = 3.4 at ~22 uA: a Vsg
 0.3 V above the cascodes' (their
 Vov plus the margin); body at VDD
 as the cascode's; no resistor:
 PC's impedance is 1/gm alone} 2580 140 0 0 0.25 0.25 {layer=4}
-T {Xnpc: 2.1 n units on NB:
-~29 uA, from the line as
-Xpnc; PC carries 0.65 pF of
-cascode gates: 4 x the old
-current for a C/gm of ~5 ns} 2300 420 0 0 0.25 0.25 {layer=4}
+T {Xnpc: 1.8 n units on NB:
+~22 uA, from the line as
+Xpnc; PC carries 0.6 pF of
+cascode gates: 3 x the old
+current for a C/gm of ~7 ns} 2300 420 0 0 0.25 0.25 {layer=4}
 N 1000 360 1000 740 {lab=NI}
 N 1000 740 1080 740 {lab=NI}
 N 1080 740 1080 980 {lab=NI}

@@ -22,19 +22,19 @@ C {ipin.sym} 1960 40 0 0 {name=p10 lab=PDB}
 T {bias lines and power-down} 1900 -170 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 320 120 0 1 {name=MFP W=60 L=0.5 nf=1 mult=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 280 260 0 0 {name=MCP W=24 L=0.75 nf=1 mult=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 280 400 0 0 {name=MSN W=6 L=1 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 280 400 0 0 {name=MSN W=5 L=1 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1280 120 0 0 {name=MZP W=60 L=0.5 nf=1 mult=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1320 260 0 1 {name=MZPC W=82 L=0.75 nf=1 mult=1 ad=23.78 as=23.78 pd=164.58 ps=164.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 720 1060 0 1 {name=MFN W=20 L=0.5 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 680 900 0 0 {name=MCN W=8 L=1 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 680 620 0 0 {name=MSP W=36 L=1 nf=1 mult=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 680 760 0 0 {name=MSPC W=36 L=1 nf=1 mult=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 280 900 0 0 {name=MSN2 W=6 L=1 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 280 900 0 0 {name=MSN2 W=5 L=1 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 280 620 0 0 {name=MPD W=36 L=1 nf=1 mult=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 280 760 0 0 {name=MPDC W=36 L=1 nf=1 mult=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1280 1060 0 0 {name=MZN W=20 L=0.5 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1320 900 0 1 {name=MZNC W=27 L=1 nf=1 mult=1 ad=7.83 as=7.83 pd=54.58 ps=54.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 650 0 0 {name=CZ model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 650 0 0 {name=CZ model=cap_mim_m3_1 W=24.5 L=24.5 MF=1 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 680 120 0 0 {name=SGP W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 940 900 0 0 {name=SGN W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 N 160 0 1300 0 {lab=VDD}
@@ -191,11 +191,13 @@ N 1460 680 1460 1160 {lab=VSS}
 T {CZ: Z capacitance: with Rf it sets the
 CFOA bandwidth (design notes, note 2:
 without it the first cut rang). The kit's
-MIM capacitor (R14), 23 x 23 um at
-2 fF/um^2 = 1.07 pF: 19 % over the MOS
-capacitor it replaced, for the CFOA's
-damping with the drawn core and at the
-crossings (design notes, notes 18, 19).
+MIM capacitor (R14), 24.5 x 24.5 um at
+2 fF/um^2 = 1.2 pF (23 x 23 until the
+fourth swing attempt and the power cuts
+left +4's stress overshoot at 10 % at
+ff_3v6_85; design notes, note 37), for
+the CFOA's damping with the drawn core
+and at the crossings (notes 18, 19).
 Top plate (c0) on Z;
 bottom plate on the quiet side (VSS):
 the bottom plate carries the larger

@@ -394,3 +394,24 @@ design/texor.spice; "extracted" means ccii_yx and ccii_z from layout/core.tcl.
     unstable. model_bw: 1.6 to 7.2 % over the five corners (`signoff sim
     signoff/texor.toml model`, 2026-12-25); the Y-X gain's fit misfit rose
     to 12.5 % at ss_3v0_m40 with the new ccii_yx, within the row.
+
+## Margins after the fourth swing attempt and the power cuts
+
+37. **Gain +4's stress overshoot reached 10 % at ff_3v6_85 and the power row
+    4.06 mW** once the fourth swing attempt (note 26) was merged with the
+    power cuts of note 34 (`signoff run signoff/texor.toml`, 2026-12-25):
+    power 3.18 to 4.06 mW over 30 samples, two samples over 4 mW; the
+    in-amplifier shunt margin 46 deg. Tried: ccii_yx's XMIA 52 -> 49 um
+    (3.56 mW nominal, but stress overshoot at +4 10.8 % at ff_3v6_85); ccii_z's
+    sensor bias 20 -> 17 uA with the PC and NC generators at 3 and 1.5 times
+    their old currents (3.55 mW, stress overshoot 9.99 %). Cause: less
+    quiescent current in the X stage and the sensors takes phase from the
+    CFOA loop at +4, which the doubled loads of the stress bench then show.
+    Fix: Cz 23 x 23 -> 24.5 x 24.5 um (1.07 -> 1.2 pF), with the 17 uA sensor
+    bias and the lighter PC and NC generators: stress overshoot at most 4.0 %,
+    step overshoot at +4 at most 3.9 %, bandwidth +2 76.2 MHz at ss_3v0_85
+    (from 101.7; the peaking had lifted it), THD -49.4 dBc at ss_3v0_m40;
+    power 3.55 mW nominal, 3.11 to 3.95 mW over 30 samples; wake-up 59.2 to
+    76.0 ns over 30 samples at ss_3v0_m40, 106.1 ns at the slowest node row
+    (Z held at VDD), so the sequencer's count became N = 6 (`signoff sim`,
+    2026-12-25).
