@@ -2,16 +2,22 @@ Texor design review table
 =========================
 
 The one review table of the project: every finding of the Texor design review
-(R1 to R11 on the plan, R12 to R17 on the first cut) and of the second review
+(R1 to R11 on the plan, R12 to R17 on the first cut, R18 to R20 on the
+built specification) and of the second review
 of the plan (case 1), each with its failing case, severity, fix (or the reason
 for none), the bench, row or run that tests it, and where it stands. The
-review gave severities for R12 to R17; for R1 to R11 the column gives the
+review gave severities for R12 to R20; for R1 to R11 the column gives the
 project's own reading.
 
-Figures: `make corners` on 2026-12-25 (signoff sim, ngspice 45), ccii_yx and
-ccii_z extracted from layout/core.tcl, the other cells as schematics with
-their estimates; offset from its 30-sample run; crossings from `make
-crossings` (doc/crossings.md); R10 from `signoff run signoff/texor.toml`.
+Figures: R1, R16, R18, R19 and R20 on the present design, ccii_yx, ccii_z,
+outbuf and fbnet extracted from layout/*.tcl and bias as its schematic
+(`signoff sim` of each row's bench at the five corners and over 30 mismatch
+samples where the row asks, and `signoff run signoff/texor.toml`,
+2026-12-25). The other rows keep the figures of their runs before outbuf and
+fbnet were drawn (`make corners` on 2026-12-25, then with ccii_yx and ccii_z
+extracted and the other cells as schematics); their rows were run again in
+the sign-off and are met, but these cells were not rewritten. Crossings from
+`make crossings` (doc/crossings.md).
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +34,7 @@ crossings` (doc/crossings.md); R10 from `signoff run signoff/texor.toml`.
      - serious (the project's reading: locked rows fail at ss_3v0_m40)
      - every n device of the translinear loops and the like pair in an isolated p-well, body at its source; p devices in their own n-wells
      - rows bw_gain2, thd, overshoot at every corner; own row swing_margin (swing bench)
-     - fixed for the followers (bw2 78 to 220 MHz, THD -54.9 dBc at worst); swing_margin pending: 24.2 mV at ss_3v0_m40 in ccii_yx's B sink (design note 26)
+     - fixed for the followers (bw2 76 to 161 MHz, THD -49.4 dBc at worst); swing_margin met at the fourth attempt: 53.4 mV at ss_3v0_m40, 101.7 mV at ss_3v0_85 (design notes 26, 37)
    * - R2
      - No drain headroom between the X devices and the Z-mirror inputs
      - serious (the project's reading)
@@ -118,13 +124,31 @@ crossings` (doc/crossings.md); R10 from `signoff run signoff/texor.toml`.
      - minor
      - shown harmless: runs that start powered down with the five nodes at each rail
      - own rows pdown_nodes_high/low, wakeup_nodes_high/low (pdown and wake benches)
-     - met: powered down at most 0.0067 uA; wake-up 59.8 to 183.5 ns
+     - met: powered down at most 0.012 uA; wake-up 27 to 77 ns nominal, 68.0 to 84.9 ns (high) and 56.7 to 73.8 ns (low) over 30 samples at ss_3v0_m40
    * - R17
      - The schematics cannot be read as circuits
      - minor
      - each leaf schematic redrawn by hand in xschem: signal path left to right, wires for every loop, reasons beside the devices
      - make netlist, each new netlist compared with the one before, device by device (2026-12-25)
      - met: bias 34 devices and fbnet unchanged, plus their estimate capacitors; ccii_z unchanged but Cz as the MIM; ccii_yx unchanged before this issue's compensation parts (XCT, XCC, XM3T, shifter widths); outbuf's redraw matched its redesigned working copy (note 24)
+   * - R18
+     - Wake-up and READY hold only at the nominal sample: wake-up 138 to 274 ns over 30 samples at ss_3v0_m40, READY up to 85 ns before VOUT settles; PC settles last (256 ns), every p cascode off until it passes 1.8 V
+     - serious
+     - bias lines fast at wake-up: the core at the lines' current on L = 2.2 um with a K = 16 pair, the cascode lines parked on their conducting side and settling through resistor-free diodes (design note 33); every line's settling printed; the sequencer's count from the slowest sample, N = 6
+     - own rows wakeup_mc, wakeup_z_high_mc, wakeup_z_low_mc, wakeup_nodes_high_mc, wakeup_nodes_low_mc, bias_lines_mc (wake bench), ready_after_wake_mc, ready_latency_mc (ready bench), each over 30 samples at ss_3v0_m40
+     - met: wake-up 59.2 to 76.0 ns, the node rows up to 106.1 ns, bias lines 47.3 to 53.5 ns against the 60 ns budget; READY margin and latency in the README (signoff run)
+   * - R19
+     - Power holds only at the nominal sample: 3.29 to 4.36 mW over 30 samples at tt
+     - serious
+     - 95 % of the spread was the bias core's (regression of each device's current, design note 34): the core's K = 16 pair lowers its threshold sensitivity; the nominal toward the plan: NB line at 0.8, ccii_z's sensor bias 17 uA, outbuf's sink at L = 1 um (a flat copy ratio), Cz for the damping that the cuts took (note 37)
+     - own row power_mc (power bench, 30 samples at tt)
+     - met: 3.11 to 3.95 mW, 3.55 mW nominal (target 3.4 mW)
+   * - R20
+     - The extraction gives the isolated p-wells half the kit's junction capacitance; the stress row covered X, DRP and DRN only
+     - minor
+     - the stress bench adds the kit's value less the extraction's at ccii_yx's B (6.7 fF) and T (45.3 fF) and outbuf's B (7.8 fF) and OUT (16 fF)
+     - own rows stress_overshoot2/4, stress_x_settled2/4
+     - met: overshoot at most 0.4 % (+2) and 4.0 % (+4)
    * - Second review, case 1
      - Z floats in power-down
      - serious

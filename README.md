@@ -12,7 +12,7 @@ holds as gain rises (+2 and +4 here).
                             +------------ Rf ------------+
                             |                            |
  VINP --> Y [ ccii_yx ] X --+-- Rg1 -- VREF              |
-            translinear     +-- Rg2 --/ -- VREF (GAIN4)  |   [ fbnet ]
+            translinear     +--/-- Rg2 -- VREF (GAIN4)  |   [ fbnet ]
             class-AB                                     |
             + shunt fb                                   |
                | DRP, DRN: output devices' drain currents |
@@ -29,60 +29,79 @@ holds as gain rises (+2 and +4 here).
 
 The full table, the curves and each figure's source are in the datasheet,
 doc/datasheet.md. Every transistor figure below is on the netlist that the
-sign-off simulates: **ccii_yx and ccii_z extracted** from their drawn layout
-(layout/core.tcl, Magic, C only), **bias, outbuf and fbnet as schematics**
-with their estimated wire loads and well junctions (doc/estimates.md), the
-inter-cell routes of the floorplan in design/texor.spice. Runs, 2026-12-25:
-`make corners` (signoff sim, ngspice 45; offset from the same target's
-30-sample mismatch run) for the amplifier's rows; `signoff run
-signoff/texor.toml` for the model, READY, sequencer and flow rows. Limits are
-the Texor specification's, section 3 (stretch limits in brackets).
+sign-off simulates: **ccii_yx, ccii_z, outbuf and fbnet extracted** from
+their drawn layouts (layout/*.tcl, Magic, C only), **bias as its schematic**
+with its estimated wire loads (doc/estimates.md), the inter-cell routes of
+the floorplan in design/texor.spice. Runs, 2026-12-25: `signoff run
+signoff/texor.toml` (`make test`) for every row below, the offset from its
+30-sample mismatch run at each corner. Limits are the Texor specification's,
+section 3 (stretch limits in brackets).
 
 | figure | limit | tt_3v3_27 | ss_3v0_m40 | ss_3v0_85 | ff_3v6_m40 | ff_3v6_85 |
 |---|---|---|---|---|---|---|
-| -3 dB bandwidth, gain +2 (MHz) | >= 60 | 129.4 | 101.7 | 78.4 | 220.0 | 172.5 |
-| -3 dB bandwidth, gain +4 (MHz) | | 127.1 | 100.1 | 83.7 | 190.4 | 160.3 |
-| bandwidth ratio +4/+2 | >= 0.7 (0.85) | 0.982 | 0.984 | 1.067 | 0.866 | 0.930 |
-| gain +2 / +4 at 100 kHz | | 1.991 / 3.988 | 1.993 / 3.983 | 1.988 / 3.965 | 1.994 / 4.001 | 1.986 / 3.976 |
-| step overshoot +2 / +4 (%) | < 10 | 0.03 / 0.08 | 0.09 / 0.97 | 0.02 / 0.05 | 0.09 / 3.12 | 0.03 / 0.08 |
-| THD, 10 MHz, 0.4 Vpp, +2 (dBc) | <= -40 (-46) | -61.3 | -55.7 | -54.9 | -66.3 | -65.2 |
-| wake-up, PD to VOUT within 4 mV (ns) | <= 200 | 88.6 | 169.9 | 114.4 | 70.7 | 64.5 |
+| -3 dB bandwidth, gain +2 (MHz) | >= 60 | 108.1 | 90.0 | 76.2 | 161.0 | 142.7 |
+| -3 dB bandwidth, gain +4 (MHz) | | 123.2 | 98.6 | 88.3 | 175.9 | 160.3 |
+| bandwidth ratio +4/+2 | >= 0.7 (0.85) | 1.140 | 1.095 | 1.158 | 1.093 | 1.123 |
+| gain +2 / +4 at 100 kHz | | 1.992 / 4.007 | 1.994 / 4.009 | 1.990 / 3.976 | 1.993 / 4.032 | 1.988 / 3.994 |
+| step overshoot +2 / +4 (%) | < 10 | 0.01 / 0.98 | 0.37 / 3.91 | 0.00 / 0.91 | 0.12 / 1.73 | 0.01 / 2.00 |
+| THD, 10 MHz, 0.4 Vpp, +2 (dBc) | <= -40 (-46) | -62.3 | -49.4 | -58.3 | -65.8 | -68.7 |
+| wake-up, PD to VOUT within 4 mV (ns) | <= 200 | 39.5 | 66.1 | 52.8 | 29.6 | 29.8 |
 | supply-ramp start-up (ns) | <= 200 | 0 | 0 | 0 | 0 | 0 |
-| supply current enabled (mA) | | 1.163 | 0.598 | 1.159 | 1.071 | 2.124 |
-| supply current powered down (nA) | <= 2000 | 0.6 | 0.5 | 2.1 | 0.5 | 7.1 |
-| power enabled (mW) | <= 4 at tt | 3.84 | 1.80 | 3.48 | 3.86 | 7.65 |
-| offset rms, 30 mismatch samples (mV) | <= 8 | 5.44 | 4.84 | 5.64 | 5.16 | 5.98 |
-| model bw +2 against the transistors (%) | <= 15 | 2.94 | 1.02 | 0.10 | 0.70 | 5.73 |
-| READY margin after the longest wake-up (ns) | >= 0 | 95.3 | 25.3 | 69.1 | 118.8 | 108.7 |
-| READY after PD falls, latest (ns) | <= 300 | 240.5 | 240.5 | 240.5 | 240.5 | 240.5 |
-| shunt-loop margin in the amplifier +2 / +4 (deg) | own, >= 45 | 53.3 / 58.7 | 58.7 / 64.4 | 53.9 / 59.8 | 53.3 / 57.9 | 52.1 / 57.4 |
+| supply current enabled (mA) | | 1.077 | 0.553 | 1.021 | 1.098 | 1.911 |
+| supply current powered down (nA) | <= 2000 | 2.8 | 2.1 | 5.0 | 2.2 | 11.9 |
+| power enabled (mW) | <= 4 at tt | 3.55 | 1.66 | 3.06 | 3.95 | 6.88 |
+| offset rms, 30 mismatch samples (mV) | <= 8 | 5.74 | 4.96 | 5.55 | 5.92 | 6.75 |
+| model bw +2 against the transistors (%) | <= 15 | 3.56 | 6.21 | 6.40 | 6.40 | 4.06 |
+| READY margin after the longest wake-up (ns) | >= 0 | 84.1 | 77.3 | 63.8 | 101.8 | 90.9 |
+| READY after PD falls, latest (ns) | <= 300 | 160.5 | 160.5 | 160.5 | 160.5 | 160.5 |
+| swing headroom, least device (mV) | own, >= 50 | 179.4 | 53.4 | 101.7 | 152.1 | 139.3 |
+| shunt-loop margin in the amplifier +2 / +4 (deg) | own, >= 45 | 47.7 / 48.6 | 48.6 / 49.8 | 48.7 / 50.1 | 46.6 / 47.2 | 46.7 / 47.5 |
+
+Over mismatch (the kit's mismatch models, 30 fixed seeds; design review R18,
+R19; `signoff run signoff/texor.toml`, 2026-12-25), every sample holds:
+
+| figure, 30 samples | corner | limit | range | sigma |
+|---|---|---|---|---|
+| wake-up, PD to VOUT within 4 mV (ns) | ss_3v0_m40 | <= 200 (target 120) | WAKE_RANGE | WAKE_SIGMA |
+| wake-up, slowest node row: Z held at VDD (ns) | ss_3v0_m40 | <= 200 | ZHI_RANGE | ZHI_SIGMA |
+| last bias line within 1 % (ns) | ss_3v0_m40 | own, <= 60 | BIAS_RANGE | BIAS_SIGMA |
+| power enabled (mW) | tt_3v3_27 | <= 4 | PWR_RANGE | PWR_SIGMA |
+| READY margin after the longest wake-up (ns) | ss_3v0_m40 | >= 0 | RDY_RANGE | RDY_SIGMA |
+| READY after PD falls, latest (ns) | ss_3v0_m40 | <= 300 | LAT_RANGE | LAT_SIGMA |
+
+Before this work the same runs gave wake-up 138 to 274 ns and power 3.29 to
+4.36 mW (design review R18, R19). The sequencer counts N = 6 clocks: the
+slowest wake-up sample plus one clock (rtl/seq.sv).
 
 The sequencer (rtl/seq.sv): its self-checking bench around the model finds 0
 failures and 0 unknown outputs after reset; through the kit's stock OpenROAD
 flow (sky130hd, 50 MHz, 5 % derate) it routes with 0 violations and worst
-slacks of 14.17 / 0.64 ns (setup / hold, slow) and 15.38 / 0.20 ns (fast).
-Energy per burst on the model (`make burst`, a seeded train of 20 bursts of
-mean 9.04 us, doc/burst.md): 36.6 nJ at tt_3v3_27, 17.4 nJ at ss_3v0_m40,
-72.2 nJ at ff_3v6_85.
+slacks of 14.21 / 0.67 ns (setup / hold, slow) and 15.40 / 0.21 ns (fast). Energy per
+burst on the model (`make burst`, doc/burst.md) was measured on the design
+before this work and not rerun.
 
-The drawn core (`make core`, signoff/core.toml, SIGNOFF PASS on 2026-12-25):
-zero DRC errors (KLayout and Magic), LVS match, ccii_yx 48.3 x 126.9 um,
-ccii_z 40.3 x 90.7 um. Four planted faults (doc/faults.md), each caught: the
-start-up injector removed (the wake row's alive guard), fbnet's Rg2 drawn at
-the wrong length (bw_ratio), the like pair's drains crossed in the layout
-(LVS), the sequencer's count one short (its bench).
+The drawn cells (`make core`, signoff/core.toml, SIGNOFF PASS on
+2026-12-25): zero DRC errors (KLayout and Magic), LVS match, C extraction
+and one row on each block alone; ccii_yx 50.4 x 128.3 um, ccii_z 40.3 x
+87.7 um, outbuf 61.2 x 105.9 um, fbnet 283.6 x 56.0 um. Five planted faults
+(doc/faults.md), each caught: the start-up injector removed (the wake row's
+alive guard), fbnet's Rg2 one unit too long in schematic and layout
+(bw_ratio), the like pair's drains crossed in the layout (LVS of ccii_yx), a
+unit resistor of Rg2 left out of fbnet's drawn row (LVS of fbnet), the
+sequencer's count one short (its bench).
 
-![the drawn core: ccii_yx left, ccii_z right](doc/core_layout.png)
+![the four drawn cells: ccii_yx, ccii_z and outbuf in a row, fbnet under them](doc/layout.png)
 
-Open, in signoff/pending with their figures: the swing headroom row (24 mV at
-ss_3v0_m40 against 50 mV) and the zx bench's ideal-drain margin and |Zx|
-budgets, which stability overrules (Texor architecture, section 3).
+Open, in signoff/pending with their figures: the zx bench's ideal-drain
+margin and |Zx| budgets, which stability overrules (Texor architecture,
+section 3). Not built yet (later work): the bias cell's layout, the whole
+macro's top layout and LEF, the standby mode and gain +8.
 
 ## Use
 
     make typ        # every bench at tt_3v3_27, one table (about 30 s on 8 cores)
-    make test       # both sign-off runs (core.toml, texor.toml), then the pending list (about 8 min)
-    make core       # draw the core and sign it off alone (about 20 s)
+    make test       # both sign-off runs (core.toml, texor.toml), the model parameters' check, the pending list (about 35 min)
+    make core       # draw the four cells and sign them off alone (about 30 s)
 
 Also `make corners` (all five corners, or `CORNER=name`, plus the 30-sample
 offset run; about 4 min), `make model [CORNER=name]` (the model against the
@@ -90,7 +109,7 @@ transistors at one corner, about 80 s), `make burst [CORNER=name]` (energy
 per burst on the model, about 6 min), `make plots` (the datasheet's curves,
 needs gnuplot), `make seq-params` (the sequencer bench's model parameters),
 `make netlist` (regenerates design/CELL/CELL.spice from the xschem
-schematics), `make core-png` (the layout picture) and `make crossings` (the
+schematics), `make layout-png` (the layout picture) and `make crossings` (the
 crossing corners, run once outside CI).
 
 Tools this project needs, all on the machine: `signoff` (the project's sign-off
@@ -109,12 +128,15 @@ everything that fails is on signoff/pending with its figure and reason.
   `CELL.spice` (generated by `scripts/netlist.tcl`); `design/texor.spice` is the
   hand-written top with the inter-cell route estimates. Cells: `bias`,
   `ccii_yx`, `ccii_z`, `outbuf`, `fbnet`.
-- `layout/core.tcl` the Magic script that draws ccii_yx and ccii_z (sizes in a
-  table at its top); its output goes to build/layout/ and is never committed.
+- `layout/` one Magic Tcl script a drawn cell: `core.tcl` (ccii_yx and ccii_z),
+  `outbuf.tcl`, `fbnet.tcl`, each with its sizes and floorplan in tables at its
+  top, sharing the procedures of `lib.tcl` (device row, resistor row, guard
+  ring, strap, channel, MIM row); `view.tcl` places the four for the picture.
+  Their output goes to build/layout/ and is never committed.
 - `benches/` plain ngspice decks: the specification's rows (ac, step, thd, wake,
   ramp, pdown, power, offset), the design review's (swing with its post script,
   zx, gainsw, zmirror, bias, shuntpm, stress) and the drawn blocks' own
-  (core_zx, core_alpha); `design_idd.inc` holds the design supply current by
+  (core_zx, core_alpha, outbuf_blk, fbnet_blk); `design_idd.inc` holds the design supply current by
   corner for the alive guard. Command benches (Tcl): `ready.tcl` (transistors
   and the sequencer through d_cosim), `seq.tcl` (the sequencer's bench in
   Icarus).
@@ -124,19 +146,21 @@ everything that fails is on signoff/pending with its figure and reason.
 - `rtl/` the READY sequencer `seq.sv` and its self-checking bench `seq_tb.sv`;
   `flow/` its run through the kit's stock OpenROAD flow (`flow.tcl`, the
   `flow` bench; flow/README.md).
-- `signoff/texor.toml` cells (ccii_yx and ccii_z with their layouts), benches,
-  the project's own rows and three planted faults; `signoff/core.toml` the drawn
-  core alone and the layout fault; `signoff/*.limits.toml` the locked rows
+- `signoff/texor.toml` cells (ccii_yx, ccii_z, outbuf and fbnet with their
+  layouts), benches, the project's own rows (among them the rows over 30
+  mismatch samples) and three planted faults; `signoff/core.toml` the drawn
+  cells alone, a row on each and the two layout faults; `signoff/*.limits.toml` the locked rows
   (copies, never edited); `signoff/crossings.toml` the crossing corners
   (outside CI); `signoff/plots.toml` the datasheet's curves; `signoff/pending`
   what is not met.
 - `tests/faults/` planted bugs applied by signoff to a copy (`no_injector`,
-  `rg2_long`, `core_pair_drains_crossed`, `seq_count_short`);
+  `rg2_long`, `core_pair_drains_crossed`, `fbnet_unit_missing`,
+  `seq_count_short`);
   `tests/cases/seq_model.params` the model's parameters at ss_3v0_m40 for the
   sequencer's bench (generated by `make seq-params`).
-- `doc/` `datasheet.md`; `design_review.rst` the review table (R1 to R17,
+- `doc/` `datasheet.md`; `design_review.rst` the review table (R1 to R20,
   second review case 1); `design-notes.md` each design failure met, with cause
   and fix; `estimates.md` the wire-load and well-junction rule;
   `crossings.md` the crossing runs; `burst.md` the energy per burst;
   `faults.md` the planted faults; `plots/` the curves and their decks and
-  script; `core_layout.png` the drawn core (scripts/layout_png.py).
+  script; `layout.png` the four drawn cells (`make layout-png`, scripts/layout_png.py).

@@ -13,21 +13,23 @@ Limits are the Texor specification's, section 3.
 
 Texor buffers the signal-strength and monitor path of a burst-mode PON
 receiver into a sampling ADC. It is powered only around each burst: PD = 1
-turns every stage off (a few nA), and PD = 0 wakes it within 170 ns at the
-slowest corner. The input conveyor's X-terminal resistance is lowered by
-shunt feedback around a translinear class-AB Y-to-X follower (1 to 2 ohm at
-low frequency), so the bandwidth at gain +4 stays within 0.87 to 1.07 of the
-bandwidth at gain +2. A small SystemVerilog sequencer counts 50 MHz clocks
-after PD falls and raises READY once the output has settled.
+turns every stage off (a few nA), and PD = 0 wakes it within 66 ns at the
+slowest corner (76 ns at the slowest of 30 mismatch samples). The input
+conveyor's X-terminal resistance is lowered by shunt feedback around a
+translinear class-AB Y-to-X follower (1 to 2 ohm at low frequency), so the
+bandwidth at gain +4 stays within 1.09 to 1.16 of the bandwidth at gain +2.
+A small SystemVerilog sequencer counts 50 MHz clocks after PD falls and
+raises READY once the output has settled.
 
 Main figures over the five corners (section 4):
 
-- -3 dB bandwidth at gain +2: 78 to 220 MHz (at least 60 MHz);
-- bandwidth at +4 over bandwidth at +2: 0.87 to 1.07 (at least 0.7);
-- THD at 10 MHz, 0.4 Vpp out: -54.9 dBc or better (at most -40 dBc);
-- power enabled: 3.84 mW at tt_3v3_27 (at most 4 mW);
-- powered down: 7 nA or less (at most 2 uA);
-- wake-up to 4 mV: 64 to 170 ns (at most 200 ns); READY 220 to 240 ns after
+- -3 dB bandwidth at gain +2: 76 to 161 MHz (at least 60 MHz);
+- bandwidth at +4 over bandwidth at +2: 1.09 to 1.16 (at least 0.7);
+- THD at 10 MHz, 0.4 Vpp out: -49.4 dBc or better (at most -40 dBc);
+- power enabled: 3.55 mW at tt_3v3_27, 3.11 to 3.95 mW over 30 mismatch
+  samples (at most 4 mW);
+- powered down: 12 nA or less (at most 2 uA);
+- wake-up to 4 mV: 30 to 66 ns (at most 200 ns); READY 140 to 160 ns after
   PD falls.
 
 Block diagram (Texor architecture, section 1):
@@ -36,7 +38,7 @@ Block diagram (Texor architecture, section 1):
                             +------------ Rf ------------+
                             |                            |
  VINP --> Y [ ccii_yx ] X --+-- Rg1 -- VREF              |
-            translinear     +-- Rg2 --/ -- VREF (GAIN4)  |   [ fbnet ]
+            translinear     +--/-- Rg2 -- VREF (GAIN4)  |   [ fbnet ]
             class-AB                                     |
             + shunt fb                                   |
                | DRP, DRN: output devices' drain currents |
@@ -96,35 +98,33 @@ specification, section 2) at the five corners below.
 ## 4. Electrical characteristics, enabled
 
 The table gives every figure of normal operation at every corner, on the
-extracted core (ccii_yx and ccii_z from their drawn layout, C only; bias,
-outbuf and fbnet as schematics with estimated wire loads). Source: `make
-corners` (section 11, runs R1 and R2); stretch limits in brackets.
+extracted cells (ccii_yx, ccii_z, outbuf and fbnet from their drawn
+layouts, C only; bias as its schematic with estimated wire loads). Source:
+`signoff run signoff/texor.toml` (section 11, run R1); stretch limits in
+brackets.
 
 | figure | limit | tt_3v3_27 | ss_3v0_m40 | ss_3v0_85 | ff_3v6_m40 | ff_3v6_85 |
 |---|---|---|---|---|---|---|
-| gain at 100 kHz, GAIN4 = 0 | | 1.991 | 1.993 | 1.988 | 1.994 | 1.986 |
-| gain at 100 kHz, GAIN4 = 1 | | 3.988 | 3.983 | 3.965 | 4.001 | 3.976 |
-| -3 dB bandwidth, gain +2 (MHz) | >= 60 | 129.4 | 101.7 | 78.4 | 220.0 | 172.5 |
-| -3 dB bandwidth, gain +4 (MHz) | | 127.1 | 100.1 | 83.7 | 190.4 | 160.3 |
-| bandwidth ratio +4/+2 | >= 0.7 (0.85) | 0.982 | 0.984 | 1.067 | 0.866 | 0.930 |
-| step overshoot, 100 mV in, gain +2 (%) | < 10 | 0.03 | 0.09 | 0.02 | 0.09 | 0.03 |
-| step overshoot, gain +4 (%) | | 0.08 | 0.97 | 0.05 | 3.12 | 0.08 |
-| THD, 10 MHz, 0.4 Vpp out, gain +2 (dBc) | <= -40 (-46) | -61.3 | -55.7 | -54.9 | -66.3 | -65.2 |
-| input offset, nominal, (VOUT - VREF)/gain (mV) | | -0.03 | -0.54 | -0.37 | 0.15 | 1.17 |
-| input offset rms, 30 mismatch samples, systematic included (mV) | <= 8 | 5.44 | 4.84 | 5.64 | 5.16 | 5.98 |
-| supply current enabled, VINP at VREF (mA) | | 1.163 | 0.598 | 1.159 | 1.071 | 2.124 |
-| power enabled (mW) | <= 4 at tt | 3.84 | 1.80 | 3.48 | 3.86 | 7.65 |
-| output noise, 100 kHz to 100 MHz, gain +2 (uV rms), estimate | | 322 | 280 | 349 | 280 | 358 |
-| output noise density at 1 MHz (nV/sqrt(Hz)), estimate | | 67 | 56 | 72 | 59 | 78 |
-| output noise density at 10 MHz (nV/sqrt(Hz)), estimate | | 37 | 32 | 43 | 31 | 41 |
-| GAIN4 edge while enabled: settling to 4 mV (ns) | | 7.6 | 9.5 | 10.2 | 5.8 | 5.4 |
+| gain at 100 kHz, GAIN4 = 0 | | 1.992 | 1.994 | 1.990 | 1.993 | 1.988 |
+| gain at 100 kHz, GAIN4 = 1 | | 4.007 | 4.009 | 3.976 | 4.032 | 3.994 |
+| -3 dB bandwidth, gain +2 (MHz) | >= 60 | 108.1 | 90.0 | 76.2 | 161.0 | 142.7 |
+| -3 dB bandwidth, gain +4 (MHz) | | 123.2 | 98.6 | 88.3 | 175.9 | 160.3 |
+| bandwidth ratio +4/+2 | >= 0.7 (0.85) | 1.140 | 1.095 | 1.158 | 1.093 | 1.123 |
+| step overshoot, 100 mV in, gain +2 (%) | < 10 | 0.01 | 0.37 | 0.00 | 0.12 | 0.01 |
+| step overshoot, gain +4 (%) | | 0.98 | 3.91 | 0.91 | 1.73 | 2.00 |
+| THD, 10 MHz, 0.4 Vpp out, gain +2 (dBc) | <= -40 (-46) | -62.3 | -49.4 | -58.3 | -65.8 | -68.7 |
+| input offset, nominal, (VOUT - VREF)/gain (mV) | | 1.75 | 0.42 | 1.26 | 1.98 | 3.43 |
+| input offset rms, 30 mismatch samples, systematic included (mV) | <= 8 | 5.74 | 4.96 | 5.55 | 5.92 | 6.75 |
+| supply current enabled, VINP at VREF (mA) | | 1.077 | 0.553 | 1.021 | 1.098 | 1.911 |
+| power enabled (mW) | <= 4 at tt | 3.55 | 1.66 | 3.06 | 3.95 | 6.88 |
+| GAIN4 edge while enabled: settling to 4 mV (ns) | | 9.2 | 11.4 | 12.0 | 23.3 | 25.7 |
+| swing headroom, least Vds - Vdsat, VOUT at VREF +- 0.25 V (mV) | own, >= 50 | 179.4 | 53.4 | 101.7 | 152.1 | 139.3 |
 
 The power row is judged at tt_3v3_27 only; the other corners' power is given
 for the chip's budget (ff_3v6_85 draws 1.8 times the typical current: the
-constant-gm bias rises with mobility and supply). The noise rows are an
-estimate from ngspice's .noise (doc/plots/noise.sp, run R5), with the 50 ohm
-source's own noise included; the gain +4 noise is not given, because the kit
-gives the fully-on switch of Rg2 (an nfet_g5v0d10v5) negative thermal noise.
+constant-gm bias rises with mobility and supply). The output noise estimate
+of the earlier design (322 uV rms from 100 kHz to 100 MHz at tt, ngspice's
+.noise, doc/plots/noise.sp) was not run again on the present cells.
 
 ## 5. Power-down and wake-up
 
@@ -134,9 +134,10 @@ start-up times at every corner, from the same runs as section 4.
 
 | figure | limit | tt_3v3_27 | ss_3v0_m40 | ss_3v0_85 | ff_3v6_m40 | ff_3v6_85 |
 |---|---|---|---|---|---|---|
-| supply current, PD = 1 (nA) | <= 2000 | 0.6 | 0.5 | 2.1 | 0.5 | 7.1 |
-| wake-up: PD falls to VOUT within 4 mV (ns) | <= 200 | 88.6 | 169.9 | 114.4 | 70.7 | 64.5 |
-| of it, bias line NB within 1 % (ns) | | 80.5 | 113.8 | 100.2 | 64.8 | 78.5 |
+| supply current, PD = 1 (nA) | <= 2000 | 2.8 | 2.1 | 5.0 | 2.2 | 11.9 |
+| wake-up: PD falls to VOUT within 4 mV (ns) | <= 200 | 39.5 | 66.1 | 52.8 | 29.6 | 29.8 |
+| wake-up with Z held at VDD in power-down (ns) | <= 200 | 39.6 | 90.1 | 59.3 | 29.6 | 29.9 |
+| of it, the last bias line within 1 % (ns) | own, 60 | 46.3 | 49.3 | 56.6 | 35.5 | 42.1 |
 | supply-ramp start-up, PD = 0, 10 us ramp (ns after its end) | <= 200 | 0 | 0 | 0 | 0 | 0 |
 
 The supply-ramp figure is 0 because the amplifier is already settled when the
@@ -144,62 +145,73 @@ ramp ends. Every start-up figure above is printed only when the same run
 proves the amplifier alive: its supply current within 25 % of the design
 value and a 10 mV input step giving 20 mV +- 5 % at VOUT (design review, R7).
 
-A PD pulse shorter than a full power-down can wake more slowly, most at the
-slow cold corner (the cause is not analysed yet). The ready bench (section 6)
-measures the wake-up, the later of VOUT within 4 mV and supply current within
-2 %, after each of its cases (run R3); the 15 ns case is there because a sweep
-of pulse widths from 5 to 700 ns at ss_3v0_m40 (the ready bench with the width
-varied, 2026-12-25, while it was built) found the longest wake-up at 15 ns.
+The ready bench (section 6) measures the wake-up, the later of VOUT within
+4 mV and supply current within 2 %, after each of its cases (run R1):
 
 | wake-up after (ns) | tt_3v3_27 | ss_3v0_m40 | ss_3v0_85 | ff_3v6_m40 | ff_3v6_85 |
 |---|---|---|---|---|---|
-| a full power-down (1 us) | 111.5 | 169.7 | 128.1 | 95.3 | 99.8 |
-| a 5 ns PD pulse | 125.6 | 170.8 | 151.8 | 102.1 | 112.2 |
-| a 15 ns PD pulse | 116.7 | 195.5 | 144.2 | 95.2 | 102.3 |
-| a 25 ns PD pulse | 110.9 | 186.1 | 134.4 | 95.1 | 98.5 |
+| a full power-down (1 us) | 43.1 | 62.3 | 53.4 | 33.1 | 37.5 |
+| a 5 ns PD pulse | 56.8 | 63.6 | 77.1 | 39.0 | 49.9 |
+| a 15 ns PD pulse | 46.7 | 53.9 | 67.2 | 31.8 | 39.8 |
+| a 25 ns PD pulse | 41.2 | 48.6 | 57.5 | 32.0 | 35.7 |
 
-The 15 ns case is held by a row of the project's own (wakeup_pd_pulse,
-at most 200 ns): 195.5 ns at ss_3v0_m40 is its closest approach.
+### Over mismatch
+
+A figure that mismatch moves holds only if it holds at every one of the
+kit's 30 fixed-seed mismatch samples at its tightest corner (design review
+R18, R19; run R1):
+
+| figure, 30 samples | corner | limit | range | sigma |
+|---|---|---|---|---|
+| wake-up, PD to VOUT within 4 mV (ns) | ss_3v0_m40 | <= 200 (target 120) | WAKE_RANGE | WAKE_SIGMA |
+| wake-up, Z held at VDD in power-down (ns) | ss_3v0_m40 | <= 200 | ZHI_RANGE | ZHI_SIGMA |
+| the last bias line within 1 % (ns) | ss_3v0_m40 | own, <= 60 | BIAS_RANGE | BIAS_SIGMA |
+| power enabled (mW) | tt_3v3_27 | <= 4 | PWR_RANGE | PWR_SIGMA |
+| READY margin after the longest wake-up (ns) | ss_3v0_m40 | >= 0 | RDY_RANGE | RDY_SIGMA |
+| READY after PD falls, latest (ns) | ss_3v0_m40 | <= 300 | LAT_RANGE | LAT_SIGMA |
 
 ## 6. READY timing
 
-The sequencer counts N = 10 clocks after a two-flop synchroniser; pd or not
+The sequencer counts N = 6 clocks after a two-flop synchroniser (the
+slowest wake-up sample at ss_3v0_m40, 106.1 ns, plus one clock); pd or not
 rst_n presets the synchroniser and clears the count and READY at once, and
 release is synchronous (design review, R10). READY therefore rises N+1 to
-N+2 clocks after PD falls, 220 to 240 ns at 50 MHz, whatever the pulse. The
+N+2 clocks after PD falls, 140 to 160 ns at 50 MHz, whatever the pulse. The
 table gives the transistor-level figures of the ready bench: the whole
-amplifier (core extracted) and rtl/seq.sv through ngspice's d_cosim with
-Icarus, in one transient per corner (run R3).
+amplifier (four cells extracted) and rtl/seq.sv through ngspice's d_cosim with
+Icarus, in one transient per corner (run R1).
 
 | figure | limit | tt_3v3_27 | ss_3v0_m40 | ss_3v0_85 | ff_3v6_m40 | ff_3v6_85 |
 |---|---|---|---|---|---|---|
-| READY after PD falls, earliest (ns) | | 220.85 | 220.85 | 220.85 | 220.85 | 220.85 |
-| READY after PD falls, latest (ns) | <= 300 | 240.45 | 240.45 | 240.45 | 240.45 | 240.45 |
-| READY after rst_n's release, PD low (ns) | | 230.15 | 230.15 | 230.15 | 230.15 | 230.15 |
-| margin: earliest READY less the longest wake-up (ns) | >= 0 | 95.3 | 25.3 | 69.1 | 118.8 | 108.7 |
+| READY after PD falls, earliest (ns) | | 140.85 | 140.85 | 140.85 | 140.85 | 140.85 |
+| READY after PD falls, latest (ns) | <= 300 | 160.45 | 160.45 | 160.45 | 160.45 | 160.45 |
+| READY after rst_n's release, PD low (ns) | | 150.10 | 150.10 | 150.10 | 150.10 | 150.10 |
+| margin: earliest READY less the longest wake-up (ns) | >= 0 | 84.1 | 77.3 | 63.8 | 101.8 | 90.9 |
 
 The cases tried at each corner are PD falling 0.2 ns after and 0.2 ns before
 a rising clock edge from a full power-down, PD pulses of 5, 15 and 25 ns from
 the enabled state falling at both phases, and a supply ramp with rst_n
 released at its end. READY is 0 while PD is high and after reset, never
 unknown; the sequencer's own bench in Icarus (22 phases, the pulses, reset in
-the middle of a count) found 0 failures and 0 unknown outputs (run R3).
+the middle of a count) found 0 failures and 0 unknown outputs (run R1).
 
 The sequencer through the kit's stock OpenROAD flow (sky130hd, 20 ns clock,
-5 % derate, routed parasitics), run R3:
+5 % derate, routed parasitics), run R1:
 
 | figure | limit | value |
 |---|---|---|
 | routing violations | 0 | 0 |
-| worst setup slack, slow (ss_100C_1v60) (ns) | >= 0 | 14.17 |
-| worst hold slack, slow (ns) | >= 0 | 0.64 |
-| worst setup slack, fast (ff_n40C_1v95) (ns) | >= 0 | 15.38 |
-| worst hold slack, fast (ns) | >= 0 | 0.20 |
-| standard cells, their area | | 28, 381.6 um2 |
+| worst setup slack, slow (ss_100C_1v60) (ns) | >= 0 | 14.21 |
+| worst hold slack, slow (ns) | >= 0 | 0.67 |
+| worst setup slack, fast (ff_n40C_1v95) (ns) | >= 0 | 15.40 |
+| worst hold slack, fast (ns) | >= 0 | 0.21 |
+| standard cells, their area | | 25, 324.1 um2 |
 
 ## 7. Burst operation
 
-Energy per burst is a model figure: `make burst` plays a seeded train of 20
+Energy per burst is a model figure, measured on the design before the
+present bias, power and layout changes and not run again (its wake-up and
+power are lower now): `make burst` plays a seeded train of 20
 bursts (1 to 20 us long, mean 9.04 us; gaps of 2 to 40 us) on the real-number
 model with the sequencer, PD falling 300 ns before each burst, a 10 MHz,
 0.4 Vpp output signal during it (doc/burst.md, run R4).
@@ -218,21 +230,23 @@ burst.
 ## 8. The real-number model
 
 model/texor.sv is a real-number SystemVerilog model whose parameters
-model/extract.tcl sets from the corner's block runs on the extracted core
+model/extract.tcl sets from the corner's block runs on the extracted cells
 (model/README.md). Its bandwidth against the transistors' at each corner,
-run R3:
+run R1:
 
 | figure | limit | tt_3v3_27 | ss_3v0_m40 | ss_3v0_85 | ff_3v6_m40 | ff_3v6_85 |
 |---|---|---|---|---|---|---|
-| model bw, gain +2 (MHz) | | 125.6 | 100.7 | 78.3 | 221.5 | 162.6 |
-| transistors' bw, gain +2 (MHz) | | 129.4 | 101.7 | 78.4 | 220.0 | 172.5 |
-| difference (%) | <= 15 | 2.94 | 1.02 | 0.10 | 0.70 | 5.73 |
-| model bw, gain +4 (MHz) | | 127.5 | 101.2 | 84.6 | 196.3 | 163.3 |
+| model bw, gain +2 (MHz) | | 104.2 | 84.4 | 71.4 | 150.7 | 136.9 |
+| transistors' bw, gain +2 (MHz) | | 108.1 | 90.0 | 76.2 | 161.0 | 142.7 |
+| difference (%) | <= 15 | 3.56 | 6.21 | 6.40 | 6.40 | 4.06 |
+| model bw, gain +4 (MHz) | | 121.6 | 93.0 | 84.2 | 176.3 | 163.1 |
 
 ## 9. Typical curves
 
-The curves are at tt_3v3_27 on the extracted core, drawn by
-doc/plots/plots.tcl (`make plots`, run R5).
+The curves are at tt_3v3_27 on the design before the present bias, power
+and layout changes (ccii_yx and ccii_z extracted, the other cells as
+schematics), drawn by doc/plots/plots.tcl (`make plots`, run R5); they were
+not drawn again (gnuplot is not on this machine).
 
 AC response at gain +2 and +4:
 
@@ -252,39 +266,36 @@ Harmonics at VOUT, 10 MHz, 0.4 Vpp, gain +2:
 
 ## 10. Layout and limitations
 
-The core, ccii_yx and ccii_z, is drawn by layout/core.tcl (Magic): ccii_yx
-48.3 x 126.9 um (6128 um2), ccii_z 40.3 x 90.7 um (3656 um2), zero DRC errors
-in KLayout and Magic, LVS match (`signoff run signoff/core.toml`, SIGNOFF
-PASS, run R6). bias, outbuf and fbnet are not drawn yet: their figures rest
-on their schematics with estimated wire loads (doc/estimates.md).
+Four cells are drawn, one Magic Tcl script a cell sharing layout/lib.tcl:
+ccii_yx 50.4 x 128.3 um and ccii_z 40.3 x 87.7 um (layout/core.tcl), outbuf
+61.2 x 105.9 um (layout/outbuf.tcl), fbnet 283.6 x 56.0 um (layout/fbnet.tcl:
+Rf, Rg1 and Rg2 from one res_high_po unit, interdigitated with dummies). Each
+has zero DRC errors in KLayout and Magic and an LVS match (`signoff run
+signoff/core.toml`, SIGNOFF PASS, run R2). The bias cell and the macro's top
+(ring, straps, pins, LEF) are not drawn yet; bias rests on its schematic with
+estimated wire loads (doc/estimates.md).
 
-![the drawn core: ccii_yx left, ccii_z right](core_layout.png)
+![the four drawn cells: ccii_yx, ccii_z and outbuf in a row, fbnet under them](layout.png)
 
 Limitations, each an open row of signoff/pending with its figure:
 
-- Headroom: at ss_3v0_m40 the least Vds - Vdsat on the signal path is 24 mV
-  at X = VREF - 0.15 V (ccii_yx's B sink), against the design review's 50 mV;
-  THD there is -55.7 dBc. At the crossing corner ss_3v0_m40 with low
-  passives it is -45 mV (doc/crossings.md).
 - The X port is inductive above the shunt loop's crossover: |Zx| at 100 MHz
-  is 76 to 196 ohm and its inductance 107 to 268 nH, against the
+  is 83 to 242 ohm and its inductance 120 to 332 nH, against the
   architecture's 120 ohm and 150 nH budgets; the shunt loop's margin measured
-  with ideal drains is 52.7 deg against 60. The loop's margin in the whole
-  amplifier (52.1 to 58.7 deg at +2) and the bandwidth ratio (0.87 to 1.07)
+  with ideal drains is 49.5 deg against 60. The loop's margin in the whole
+  amplifier (46.6 to 48.7 deg at +2) and the bandwidth ratio (1.09 to 1.16)
   are met; the architecture lets stability win over the |Zx| budget.
-- The Z mirrors' current gain falls to 0.79 (p side) and 0.85 (n side) at
-  ss_3v0_m40 (0.95 and 0.93 at tt); no row is on it outside tt.
+- At the crossing corners the swing headroom misses at ss_3v0_m40 with low
+  passives and at ff_3v0_85 (doc/crossings.md; outside CI).
 
 ## 11. Sources of the figures
 
 | run | command | what it gives | netlist |
 |---|---|---|---|
-| R1 | `make corners` (signoff sim, every bench at the five corners, nominal) | sections 4 and 5 | core extracted, others schematic |
-| R2 | the same target's 30-sample mismatch run of the offset bench | offset rms | core extracted, others schematic |
-| R3 | `signoff run signoff/texor.toml` (rows; the ready, model, seq and flow benches) | sections 5 (pulses), 6, 8 | core extracted; model; RTL; routed sequencer |
-| R4 | `make burst CORNER=C` at three corners | section 7 | model |
-| R5 | `make plots` (signoff/plots.toml: the curves at tt_3v3_27) and `signoff sim signoff/plots.toml plot_noise --corner` the five corners (the .noise estimate) | sections 4 (noise), 9 | core extracted, others schematic |
-| R6 | `signoff run signoff/core.toml` | section 10 | drawn core |
+| R1 | `signoff run signoff/texor.toml` (`make test`): every bench at the five corners, the rows over 30 mismatch samples, the ready, model, seq and flow benches | sections 1, 4, 5, 6, 8 | ccii_yx, ccii_z, outbuf, fbnet extracted, bias schematic; model; RTL; routed sequencer |
+| R2 | `signoff run signoff/core.toml` | section 10 | the four drawn cells |
+| R4 | `make burst CORNER=C` at three corners, on the earlier design | section 7 | model |
+| R5 | `make plots` and the .noise estimate, on the earlier design | section 9, the noise sentence of section 4 | ccii_yx, ccii_z extracted, others schematic |
 
 All on 2026-12-25 with signoff 1.6c, ngspice 45, Icarus 13, OpenROAD 26Q2
 (ORFS in $FLOW_HOME), Magic 8.3, the SKY130 kit under $PDK_ROOT.

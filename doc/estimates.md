@@ -31,7 +31,8 @@ The rule by which every schematic that is not drawn carries its parasitics
     net to VSS): cj = 0.090 fF/um^2, mj = 0.451, pb = 0.535 V,
     cjsw = 0.582 fF/um, mjsw = 0.243, php = 0.535 V.
 - A drawn cell loses its own estimates: its extraction replaces them
-  (ccii_yx and ccii_z, `layout/core.tcl`). Magic extracts a p-well's
+  (ccii_yx and ccii_z, `layout/core.tcl`; outbuf, `layout/outbuf.tcl`; fbnet,
+  `layout/fbnet.tcl`). Only bias carries estimates now. Magic extracts a p-well's
   junction as a plain overlap capacitance of about half the kit's value
   (design note 22); the stress bench's added capacitance carries that margin.
 
@@ -55,10 +56,13 @@ B 0.59 V, A 2.56 V in ccii_yx; B 0.59 V, A 2.56 V, OUT 1.65 V in outbuf.
 | fbnet | VREF | n-well, XSWP (W 120, L 0.5) | 218 um^2, 60 um | 1.65 V | 35.1 fF |
 
 The ccii_yx rows were used while the shunt loop was redesigned (design notes
-15 to 18); the drawn cell's extraction replaced them. The outbuf rows are those
-of its present sizes (design note 24), the reverse biases those of the first
+15 to 18); the drawn cell's extraction replaced them. The outbuf and fbnet
+rows were used until those cells were drawn; their extraction replaced them
+too, and the stress bench takes the kit's p-well values of ccii_yx and outbuf
+from this table (design review R20). The outbuf rows are those of its sizes
+then (design note 24), the reverse biases those of the first
 cut's operating point, which the redesign moved by less than 0.1 V (B 0.66 V,
-A 2.52 V at tt, dev op bench on the present cells, 2026-12-25); its wires: A 6, B 6, NS 7.5, OUT 7.5, Z 4.5, PB 1.5, PD 4.5,
+A 2.52 V at tt, dev op bench on the cells of that time, 2026-12-25); its wires: A 6, B 6, NS 7.5, OUT 7.5, Z 4.5, PB 1.5, PD 4.5,
 PDB 1.5 fF (NB no longer reaches a device in outbuf).
 
 Inter-cell routes, `design/texor.spice`: X 9 fF, DRP 3 fF, DRN 3 fF, Z 6 fF,
@@ -69,4 +73,9 @@ VOUT 12 fF, each bias line 45 fF.
 `benches/stress.sp` adds twice the estimated capacitance at the three nets of
 the shunt loop that leave ccii_yx: X 153 fF (twice 76 fF: route 9, ccii_yx
 wire 9, p-well 28.4, n-well 25.5, fbnet wire 4.5), DRP and DRN 15 fF each
-(twice 7.5 fF: route 3, wires 4.5). It adds the same to the extracted core.
+(twice 7.5 fF: route 3, wires 4.5): the schematic estimates as they stood
+before ccii_yx and fbnet were drawn, kept as the layout's margin. It adds the
+same to the extracted cells, and at the isolated p-wells the part of the
+kit's junction value that the extraction leaves out (design review R20):
+ccii_yx's B 6.7 fF and T 45.3 fF, outbuf's B 7.8 fF and OUT 16 fF (this
+table's kit values less the tt extraction).
