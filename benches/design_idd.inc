@@ -7,16 +7,16 @@
 * Update them here, in one place, when the design's currents move.
 *
 *   corner       VDD   temp   Idd
-*   tt_3v3_27    3.3    27    1.103 mA
-*   ss_3v0_m40   3.0   -40    0.567 mA
-*   ss_3v0_85    3.0    85    1.047 mA
-*   ff_3v6_m40   3.6   -40    1.124 mA
-*   ff_3v6_85    3.6    85    1.956 mA
-.param idd_tt_3v3_27 = 0.001103
-.param idd_ss_3v0_m40 = 0.000567
-.param idd_ss_3v0_85 = 0.001047
-.param idd_ff_3v6_m40 = 0.001124
-.param idd_ff_3v6_85 = 0.001956
+*   tt_3v3_27    3.3    27    1.077 mA
+*   ss_3v0_m40   3.0   -40    0.553 mA
+*   ss_3v0_85    3.0    85    1.021 mA
+*   ff_3v6_m40   3.6   -40    1.098 mA
+*   ff_3v6_85    3.6    85    1.911 mA
+.param idd_tt_3v3_27 = 0.001077
+.param idd_ss_3v0_m40 = 0.000553
+.param idd_ss_3v0_85 = 0.001021
+.param idd_ff_3v6_m40 = 0.001098
+.param idd_ff_3v6_85 = 0.001911
 * The deck knows its corner only by (vdd, temperature). The node idd_design
 * carries the design current in amperes as a voltage; a pair not in the table
 * gives 0, and the guard then withholds the figure.

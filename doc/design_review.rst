@@ -136,7 +136,7 @@ the sign-off and are met, but these cells were not rewritten. Crossings from
      - serious
      - bias lines fast at wake-up: the core at the lines' current on L = 2.2 um with a K = 16 pair, the cascode lines parked on their conducting side and settling through resistor-free diodes (design note 33); every line's settling printed; the sequencer's count from the slowest sample, N = 6
      - own rows wakeup_mc, wakeup_z_high_mc, wakeup_z_low_mc, wakeup_nodes_high_mc, wakeup_nodes_low_mc, bias_lines_mc (wake bench), ready_after_wake_mc, ready_latency_mc (ready bench), each over 30 samples at ss_3v0_m40
-     - met: wake-up 59.2 to 76.0 ns, the node rows up to 106.1 ns, bias lines 47.3 to 53.5 ns against the 60 ns budget; READY margin and latency in the README (signoff run)
+     - met: wake-up 59.2 to 76.0 ns, the node rows up to 106.1 ns, bias lines 47.3 to 53.5 ns against the 60 ns budget; READY margin 68.9 to 80.1 ns, latest READY 160.45 ns at every sample (signoff run)
    * - R19
      - Power holds only at the nominal sample: 3.29 to 4.36 mW over 30 samples at tt
      - serious

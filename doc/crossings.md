@@ -32,6 +32,7 @@ gainsw zmirror bias shuntpm stress pdown power --corner` the four below
 | outbuf Rout, ohm (zx) | <= 150 | 119.7 | 70.7 | 93.3 | 92.3 |
 | Z mirror alpha p / n (zmirror) | | 0.847 / 0.875 | 0.972 / 0.958 | 0.939 / 0.924 | 0.955 / 0.923 |
 | least headroom, mV (swing) | >= 50 | 34.6 | -15.2 | -44.8 | 127.9 |
+| least headroom, mV (swing), present design (note below) | >= 50 | 120.5 | 30.3 | 25.3 | 185.6 |
 | GAIN4 edge settling, ns (gainsw) | <= 100 | 7.9 | 7.3 | 7.2 | 6.8 |
 | bias lines NB / NC settled, ns (bias) | | 66 / 103 | 78 / 104 | 62 / 90 | 90 / 127 |
 | enabled supply, mA (power) | | 0.687 | 1.866 | 1.027 | 1.213 |
@@ -49,11 +50,16 @@ What the crossings showed:
   notes, note 19: Cz 23 um) and the case is kept as rows in
   signoff/crossings.toml (crossing_overshoot, crossing_overshoot4,
   crossing_stress2, crossing_stress4, all met above: at most 8.05 %).
-- The swing row misses at three crossings (34.6, -15.2 and -44.8 mV): at
+- The swing row missed at three crossings (34.6, -15.2 and -44.8 mV): at
   ff_3v0_85 and ss_3v0_m40_rclow in ccii_yx's B sink (XMIB) at
-  X = VREF - 0.15 V, as at ss_3v0_m40 among the locked corners. It stands in
-  signoff/pending under texor:spec:swing_margin with these figures (note 26).
-  THD there is -55.8 to -56.1 dBc.
+  X = VREF - 0.15 V, as at ss_3v0_m40 among the locked corners; THD there
+  was -55.8 to -56.1 dBc. On the present design (the fourth headroom attempt,
+  design notes 26 and 37; `signoff sim signoff/crossings.toml swing` at the
+  four crossings, 2026-12-25, the only bench run again here) the row is met at
+  every locked corner and misses at two crossings: 30.3 mV at ff_3v0_85
+  (ccii_yx at X = VREF - 0.15 V) and 25.3 mV at ss_3v0_m40_rclow (outbuf's
+  sink at VOUT = VREF - 0.25 V). The crossings are outside CI and carry no
+  swing row; the other rows of this table were not run again.
 
 Not run here: wake, ramp and offset. Their alive guard compares the supply
 current with benches/design_idd.inc, which knows the design current only at the
