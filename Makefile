@@ -18,7 +18,7 @@ FIRST_CORNER = $(firstword $(subst $(comma), ,$(ONE_CORNER)))
 BENCHES := ac step thd wake ramp pdown power offset swing zx gainsw zmirror bias shuntpm stress
 SIM      = signoff sim $(CONFIG) -j $(shell nproc)
 
-.PHONY: typ corners model burst seq-params seq-params-check netlist test core core-layout layout-png plots crossings
+.PHONY: typ corners model burst seq-params seq-params-check netlist test core core-layout layout-png plots plot-tools crossings
 
 # every bench at typical, nominal (no mismatch), and one table
 typ: core-layout
@@ -111,8 +111,14 @@ layout-png: core-layout
 	$(MAGIC) layout/view.tcl </dev/null >>build/layout.log 2>&1 || { tail -5 build/layout.log; exit 1; }
 	klayout -b -r scripts/layout_png.py -rd gds=build/layout/texor_view.gds -rd png=doc/layout.png
 
-plots: core-layout
+# gnuplot comes from Debian's gnuplot-nox when it is missing (root, as here and in CI)
+plots: core-layout plot-tools
 	tclsh doc/plots/plots.tcl $(FIRST_CORNER)
+
+plot-tools:
+	@command -v gnuplot >/dev/null 2>&1 || { apt-get update -qq && \
+	  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox; }
+	@command -v gnuplot >/dev/null 2>&1 || { echo "plots: gnuplot could not be installed"; exit 1; }
 
 # the crossings (doc/crossings.md), once and outside CI: each block's short benches
 # at slow-cold-high, fast-hot-low and passives against transistors; doc/crossings.md
