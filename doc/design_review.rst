@@ -130,7 +130,7 @@ the sign-off and are met, but these cells were not rewritten. Crossings from
      - minor
      - each leaf schematic redrawn by hand in xschem: signal path left to right, wires for every loop, reasons beside the devices
      - make netlist, each new netlist compared with the one before, device by device (2026-12-25)
-     - met: bias 34 devices and fbnet unchanged, plus their estimate capacitors; ccii_z unchanged but Cz as the MIM; ccii_yx unchanged before this issue's compensation parts (XCT, XCC, XM3T, shifter widths); outbuf's redraw matched its redesigned working copy (note 24)
+     - met: bias 34 devices and fbnet unchanged, plus their estimate capacitors; ccii_z unchanged but Cz as the MIM; ccii_yx unchanged before the compensation parts of design notes 15 to 19 (XCT, XCC, XM3T, shifter widths); outbuf's redraw matched its redesigned working copy (note 24)
    * - R18
      - Wake-up and READY hold only at the nominal sample: wake-up 138 to 274 ns over 30 samples at ss_3v0_m40, READY up to 85 ns before VOUT settles; PC settles last (256 ns), every p cascode off until it passes 1.8 V
      - serious

@@ -8,7 +8,8 @@ layout/core.tcl, and adds four corners of its own).
 
 Run: `make crossings` (`signoff sim signoff/crossings.toml ac step thd swing zx
 gainsw zmirror bias shuntpm stress pdown power --corner` the four below
-`--samples 0`), 2026-12-25, on the design of this issue's last commit; the table below is
+`--samples 0`), 2026-12-25, on the design at commit de60d9e (ccii_yx and ccii_z
+extracted, the others schematics); the table below is
 `tclsh scripts/table.tcl build/signoff/crossings`, shortened.
 
 | corner | devices | VDD | temp | R, C |
