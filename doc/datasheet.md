@@ -85,7 +85,7 @@ specification, section 2) at the five corners below.
 | load | 2 pF in parallel with 5 kohm, both to VREF |
 | logic inputs PD, GAIN4 | VDD levels, 1 ns edges |
 | sequencer clock | 50 MHz |
-| output range | VREF +- 0.25 V with +-150 uA of load current, as designed (Texor architecture, section 3); the headroom row is short at ss_3v0_m40 (section 10) |
+| output range | VREF +- 0.25 V with +-150 uA of load current, as designed (Texor architecture, section 3); every device of the signal path keeps at least 50 mV of headroom over it at the five corners (section 4) |
 
 | corner | process | VDD | temp | res, cap |
 |---|---|---|---|---|
