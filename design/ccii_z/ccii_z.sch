@@ -27,8 +27,8 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1280 120 0 0 {name=MZP W=60 L=0.5 nf=1 mult=
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1320 260 0 1 {name=MZPC W=82 L=0.75 nf=1 mult=1 ad=23.78 as=23.78 pd=164.58 ps=164.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 720 1060 0 1 {name=MFN W=20 L=0.5 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 680 900 0 0 {name=MCN W=8 L=1 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 680 620 0 0 {name=MSP W=36 L=1 nf=1 mult=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 680 760 0 0 {name=MSPC W=36 L=1 nf=1 mult=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 680 620 0 0 {name=MSP W=39.4 L=1 nf=1 mult=1 ad=11.426 as=11.426 pd=79.38 ps=79.38 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 680 760 0 0 {name=MSPC W=39.4 L=1 nf=1 mult=1 ad=11.426 as=11.426 pd=79.38 ps=79.38 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 280 900 0 0 {name=MSN2 W=5 L=1 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 280 620 0 0 {name=MPD W=36 L=1 nf=1 mult=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 280 760 0 0 {name=MPDC W=36 L=1 nf=1 mult=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
@@ -73,7 +73,7 @@ holds DRP near VDD - 0.3 V (R2); L = 0.75 (was 1):
 its Vsg 57 mV lower gives MFP 43 mV more headroom
 at ss_3v0_m40 (swing row, design notes, note 26)} 20 280 0 0 0.25 0.25 {layer=4}
 T {MSN: the p sensor's bias
-current, from NB: ~20 uA at tt
+current, from NB: ~17 uA at tt
 (the architecture's 25 uA a sensor)} 20 430 0 0 0.25 0.25 {layer=4}
 N 700 90 700 0 {lab=VDD}
 N 660 120 640 120 {lab=PDB}
@@ -95,9 +95,10 @@ C {lab_pin.sym} 1360 260 0 1 {name=l12 sig_type=std_logic lab=PC}
 N 1300 260 1200 260 {lab=VDD}
 C {lab_pin.sym} 1200 260 0 0 {name=l13 sig_type=std_logic lab=VDD}
 T {MZP = MFP: copy of the DRP current into Z;
-MZPC W = 82, L = 0.75: the same current density as MCP,
-so the copy's drain sits within 15 mV of the
-sensor's (design notes, note 5)} 1420 40 0 0 0.25 0.25 {layer=4}
+MZPC W = 82, L = 0.75: MCP's current density at note 5's
+30 uA sensor bias; at 17 uA it runs 1.7x denser and ZP sits
+26 mV above DRP. The width that restores it (135 um) took
++4's overshoot to 6.8 % at ss_3v0_m40 (design notes, note 44)} 1420 40 0 0 0.25 0.25 {layer=4}
 T {--- n sensor at DRN, its bias and its copy into Z} 0 490 0 0 0.4 0.4 {layer=4}
 N 200 540 700 540 {lab=VDD}
 C {lab_pin.sym} 200 540 0 0 {name=l14 sig_type=std_logic lab=VDD}
@@ -129,7 +130,11 @@ C {lab_pin.sym} 300 950 0 0 {name=l22 sig_type=std_logic lab=VSS}
 T {MSN2 = MSN at a like drain voltage, into a low-voltage
 cascoded p mirror (MPD, MPDC -> MSP, MSPC): the n sensor's
 bias is a copy of the p sensor's, so their difference does
-not flow into Z (design notes, note 6)} -100 1060 0 0 0.25 0.25 {layer=4}
+not flow into Z (design notes, note 6).
+MSP, MSPC W = 39.4 against MPD, MPDC's 36 (x 1.094): the
+extra 1.5 uA at tt makes up the n copy's lower alpha
+(2.8 % low against the p copy's 1.4 %), which left 2 uA
+at X and 1.75 to 3.43 mV of offset (design notes, note 44)} -100 1060 0 0 0.25 0.25 {layer=4}
 N 700 590 700 540 {lab=VDD}
 N 700 620 800 620 {lab=VDD}
 C {lab_pin.sym} 800 620 0 1 {name=l23 sig_type=std_logic lab=VDD}
@@ -180,8 +185,9 @@ N 1300 1060 1400 1060 {lab=VSS}
 C {lab_pin.sym} 1400 1060 0 1 {name=l37 sig_type=std_logic lab=VSS}
 N 1300 1090 1300 1160 {lab=VSS}
 T {MZN = MFN: copy of the DRN current into Z;
-MZNC W = 27: the same current density as
-MCN (design notes, note 5)} 1420 1100 0 0 0.25 0.25 {layer=4}
+MZNC W = 27: MCN's current density at 30 uA of
+sensor bias (note 5); at 17 uA ZN sits 39 mV
+below DRN, so alpha_n is the lower (note 44)} 1420 1100 0 0 0.25 0.25 {layer=4}
 N 1300 290 1300 580 {lab=Z}
 N 1300 580 1300 870 {lab=Z}
 N 1300 580 1460 580 {lab=Z}
