@@ -132,9 +132,9 @@ cascoded p mirror (MPD, MPDC -> MSP, MSPC): the n sensor's
 bias is a copy of the p sensor's, so their difference does
 not flow into Z (design notes, note 6).
 MSP, MSPC W = 39.4 against MPD, MPDC's 36 (x 1.094): the
-extra 1.5 uA at tt makes up the n copy's lower alpha
-(2.8 % low against the p copy's 1.4 %), which left 2 uA
-at X and 1.75 to 3.43 mV of offset (design notes, note 44)} -100 1060 0 0 0.25 0.25 {layer=4}
+extra 1.6 uA at tt makes up the n copy's lower alpha
+(2.8 % low against the p copy's 1.4 %), which left up to
+3.2 uA at X and 3.43 mV of offset (design notes, note 44)} -100 1060 0 0 0.25 0.25 {layer=4}
 N 700 590 700 540 {lab=VDD}
 N 700 620 800 620 {lab=VDD}
 C {lab_pin.sym} 800 620 0 1 {name=l23 sig_type=std_logic lab=VDD}
