@@ -415,3 +415,76 @@ design/texor.spice; "extracted" means ccii_yx and ccii_z from layout/core.tcl.
     76.0 ns over 30 samples at ss_3v0_m40, 106.1 ns at the slowest node row
     (Z held at VDD), so the sequencer's count became N = 6 (`signoff sim`,
     2026-12-25).
+
+## Systematic offset, Z-mirror spread and overdrive (design review R28)
+
+44. **Systematic offset 1.75 to 3.43 mV against the 1.5 mV budget** (offset
+    bench, nominal sample, `signoff sim signoff/texor.toml offset --samples 0`,
+    2026-12-25): 1.75 mV at tt, 0.42 at ss_3v0_m40, 1.26 at ss_3v0_85, 1.98 at
+    ff_3v6_m40 and 3.43 at ff_3v6_85. X sat within 0.56 mV of VREF, and the
+    rest was an X current of 1.0 to 3.2 uA that nulled an imbalance of the Z
+    copies. Cause: ccii_z's n copy delivered 2.8 % less than its sensor
+    carried (XMFN 97.1 uA, XMZN 94.4 uA) and the p copy 1.4 % less (95.7 and
+    94.4 uA), while the two sensor biases agreed within 0.1 % (dev bench on
+    the operating point, every cell as its schematic, tt). The Z cascodes
+    were sized for their common-gate devices' current density at about 30 uA
+    of sensor bias (note 5). At today's 17 uA (note 37) they run 1.7 times
+    denser, so ZN sits 39 mV below DRN and ZP 26 mV above DRP, and the n
+    shunt device, the nearer to triode, loses more. Tried: equal densities
+    again (XMZPC 82 -> 135 um, XMZNC 27 -> 47 um) gave -0.66 to 0.58 mV, but
+    gain +4's step overshoot at ss_3v0_m40 rose from 3.9 to 6.8 % (stress
+    bench 7.1 %). XMZNC alone gave 5.3 % at 35 um and 6.8 % at 47 um: a
+    higher alpha_n takes damping from the CFOA loop at +4, and the p cascode
+    plays no part in it. Fix: the n sensor's bias copy (XMSP, XMSPC) at
+    39.4 um against XMPD and XMPDC's 36 um, so the n sensor carries 1.6 uA
+    more at tt and its copy makes up the lower alpha. No device of the CFOA
+    loop changes. Result (`signoff sim signoff/texor.toml offset --samples
+    0`, 2026-12-25): 0.08 mV at tt, -0.44 at ss_3v0_m40, -0.69 at ss_3v0_85,
+    0.65 at ff_3v6_m40 and 0.68 at ff_3v6_85. X - VREF (-0.56 to +0.22 mV,
+    ccii_yx's) is now the larger part. The other figures hardly moved (same
+    command with ac, step, stress, thd, swing and wake; the figures before
+    are the datasheet's sign-off run): step overshoot at +4 0.90 to 3.94 %
+    (3.91 % before at ss_3v0_m40), stress overshoot at +4 at most 4.03 %,
+    bandwidth at +2 76.4 to 161.4 MHz (76.2 to 161.0), THD -49.4 dBc at
+    ss_3v0_m40 (-49.4), wake-up 29.8 to 66.3 ns (29.6 to 66.1). The swing
+    row's least margin fell from 53.4 to 51.6 mV at ss_3v0_m40 (outbuf's
+    sink device at the point with 100 uA pushed into VOUT), because VOUT at
+    that point moves with the offset. Over 30 samples the offset reads
+    6.04 mV rms at tt (5.74 before) and 6.51 mV at ff_3v6_85 (6.75), from
+    `--samples 30`; the offset_rms row (8 mV) holds.
+45. **The n Z mirror's spread at ss_3v0_m40, sigma 0.0288 against 0.02**
+    (zmirror bench, `signoff sim signoff/texor.toml zmirror --corner
+    tt_3v3_27,ss_3v0_m40,ff_3v6_85 --samples 30`, 2026-12-25). alpha_n's
+    sigma is 0.0186 at tt and 0.0168 at ff_3v6_85, and alpha_p's 0.0142 to
+    0.0168, all met. Cause: at ss_3v0_m40 the bench's 70 uA (the typical
+    quiescent current; the amplifier runs 43 uA there) puts DRN at 0.20 to
+    0.28 V, so XMFN and its copy work near triode with ZN about 45 mV below
+    DRN (note 44's densities). alpha_n then follows DRN's level, which
+    follows the NC line (sigma 27 mV over the samples). Over 30 samples
+    (ccii_z as its schematic, ss_3v0_m40) alpha_n correlates with DRN at
+    0.93, and DRN's spread accounts for 0.024 of alpha_n's 0.026. Tried at
+    ss_3v0_m40: XMZNC at 47 um, ZN level with DRN, 0.0198 on the drawn cell,
+    but +4's step overshoot 6.8 % (note 44); XMCN and XMZNC at 16 and 94 um
+    (DRN 31 mV higher) 0.0186 on the schematic, at the same cost in alpha_n;
+    XMZNC at L = 0.5 um 0.0172, but +4's overshoot 9.9 % at ss_3v0_m40 and
+    -9.8 mV of offset at ff_3v6_85. The bench at 44 uA reads 0.0241. Open:
+    the row stands in signoff/pending. A fix has to hold DRN steady against
+    the NC line's spread rather than raise alpha_n.
+46. **Recovery from a positive overdrive outlasts wake-up at every corner**
+    (overdrive bench, gain +4, `signoff sim signoff/texor.toml overdrive
+    --samples 0`, 2026-12-25): 53.5 ns at tt against 39.6 ns of wake-up,
+    95.8 against 66.3 ns at ss_3v0_m40, 61.6 against 52.9 ns at ss_3v0_85,
+    44.1 against 29.8 ns at ff_3v6_m40 and 31.2 against 30.0 ns at
+    ff_3v6_85. A negative overdrive recovers in 9.8 to 32.5 ns. Cause: with
+    VOUT clipped high, Z sits at VDD, and outbuf's level shifter XMLN pulls
+    B, the gate of the p output device XMOP (W = 800 um), up to 2.6 V at tt.
+    After the return Z comes down in about 20 ns, but B falls on XMIB's
+    sink current alone: 1.75 V in about 35 ns at tt, 1.58 V in about 60 ns
+    at ss_3v0_m40 (dev bench, node by node, tt and ss_3v0_m40). Until then
+    XMOP is off, and when it turns on, VOUT dips 23 mV (tt) or 17 mV
+    (ss_3v0_m40) below its final value; the dip ends the recovery. ccii_yx's
+    nodes are settled within 15 ns. After a negative overdrive XMLN, a
+    follower, pulls B up quickly. The wake bench's run with Z held at VDD
+    goes the same way (90.4 ns at ss_3v0_m40). Fix: none, since the figure is
+    reported and gates nothing. A clamp that keeps Z or B off the rail
+    would shorten it; none was tried.
