@@ -433,12 +433,13 @@ design/texor.spice; "extracted" means ccii_yx and ccii_z from layout/core.tcl.
     shunt device, the nearer to triode, loses more. Tried: equal densities
     again (XMZPC 82 -> 135 um, XMZNC 27 -> 47 um) gave -0.66 to 0.58 mV, but
     gain +4's step overshoot at ss_3v0_m40 rose from 3.9 to 6.8 % (stress
-    bench 7.1 %). XMZNC alone gave 5.3 % at 35 um and 6.8 % at 47 um: a
+    bench 7.1 %). XMZNC alone gave 5.3 % at 35 um, and 6.8 % at 47 um with
+    the sensor bias trimmed the other way (XMSP at 33 um): a
     higher alpha_n takes damping from the CFOA loop at +4, and the p cascode
     plays no part in it. Fix: the n sensor's bias copy (XMSP, XMSPC) at
     39.4 um against XMPD and XMPDC's 36 um, so the n sensor carries 1.6 uA
-    more at tt and its copy makes up the lower alpha. No device of the CFOA
-    loop changes. Result (`signoff sim signoff/texor.toml offset --samples
+    more at tt and its copy makes up the lower alpha. The Z copies and their
+    cascodes keep their sizes. Result (`signoff sim signoff/texor.toml offset --samples
     0`, 2026-12-25): 0.08 mV at tt, -0.44 at ss_3v0_m40, -0.69 at ss_3v0_85,
     0.65 at ff_3v6_m40 and 0.68 at ff_3v6_85. X - VREF (-0.56 to +0.22 mV,
     ccii_yx's) is now the larger part. The other figures hardly moved (same
