@@ -4,11 +4,10 @@ Texor: input-referred offset after enable (Texor specification, section 3, row o
 * vos_mv, and vos_sq_mv2 = vos_mv^2 (signoff runs 30 mismatch samples; the
 * mean of vos_sq_mv2 is sigma^2 + systematic^2). The gain is the row's +2, not
 * a measured one. Alive guard as in the wake bench: supply current, mean over
-* t0 + 1.8 to 2 us, within +-25 % of the design value (benches/design_idd.inc),
-* and a 10 mV step at VSRC at t0 + 2.05 us giving 20 mV +-5 % at VOUT at
-* t0 + 2.45 us; else no figure.
+* t0 + 1.8 to 2 us, within +-25 % of the design value measured in the same run
+* (benches/alive_ref.inc), and a 10 mV step at VSRC at t0 + 2.05 us giving
+* 20 mV +-5 % at VOUT at t0 + 2.45 us; else no figure.
 .include design/texor.spice
-.include benches/design_idd.inc
 
 * fixture (Texor specification, section 2)
 VDD   vdd  0 {vdd}
@@ -20,11 +19,19 @@ CL    vout vref 2p
 VPD   pd   0 PWL(0 {vdd} 200n {vdd} 201n 0)
 VG4   g4   0 DC 0
 xdut vdd 0 vinp vref vout pd g4 texor
+* alive reference after the amplifier: its devices then draw their mismatch after
+* the amplifier's, whose samples stay those of a bench without it
+.include benches/alive_ref.inc
 
 .control
 set num_threads=1
 save vout vref i(vdd) idd_design
-tran 0.1n 2.7u 0 1n
+* Step: at most 10 ns, truncation error at trtol = 1 as in the wake bench; the
+* offset is a mean over a settled 100 ns. Against a 1 ns ceiling the offset
+* agreed to 1 uV, the supply current to 0.01 % (tt_3v3_27, ss_3v0_m40,
+* 2026-12-25).
+option trtol=1
+tran 0.1n 2.7u 0 10n
 let m_idd = -9e99
 let m_iddd = -9e99
 let m_v0 = -9e99
@@ -42,12 +49,13 @@ if m_idd = -9e99 or m_iddd = -9e99 or m_v0 = -9e99 or m_v1 = -9e99 or m_vo = -9e
   echo "offset: a measure failed; no figure"
 else
   let idd = -m_idd
-  let didd = idd/m_iddd - 1
   let dv = m_v1 - m_v0
-  echo "offset: supply current $&idd A against $&m_iddd A design ($&didd), step gives $&dv V"
   if m_iddd le 0
-    echo "offset: no design supply current for this (vdd, temperature); not proved alive; no figure"
+    echo "offset: supply current $&idd A, step gives $&dv V"
+    echo "offset: no design supply current (the NB copies carry none); not proved alive; no figure"
   else
+    let didd = idd/m_iddd - 1
+    echo "offset: supply current $&idd A against $&m_iddd A design ($&didd), step gives $&dv V"
     if abs(didd) gt 0.25 or dv lt 0.019 or dv gt 0.021
       echo "offset: not alive (supply current outside +-25 % of design or step not 20 mV +-5 %); no figure"
     else

@@ -3,12 +3,11 @@ Texor: start-up from a supply ramp (Texor specification, section 3, row startup_
 * is VDD/2 of the ramping supply (the mid-rail of the same supply), VINP at VREF.
 * settle_ns: time from the ramp's end (te = 10 us) until VOUT enters and stays
 * within 4 mV of its final value (VOUT at te + 2 us); 0 if VOUT is already inside
-* at te. Resampled to 0.1 ns, max solver step 1 ns. Alive guard as in the wake
-* bench: supply current, mean over te + 1.8 to 2 us, within +-25 % of the design
-* value (benches/design_idd.inc), and a 10 mV step at VSRC at te + 2.05 us giving
-* 20 mV +-5 % at VOUT at te + 2.45 us; else no figure.
+* at te. Resampled to 0.1 ns. Alive guard as in the wake bench: supply current,
+* mean over te + 1.8 to 2 us, within +-25 % of the design value measured in the
+* same run (benches/alive_ref.inc), and a 10 mV step at VSRC at te + 2.05 us
+* giving 20 mV +-5 % at VOUT at te + 2.45 us; else no figure.
 .include design/texor.spice
-.include benches/design_idd.inc
 
 * fixture (Texor specification, section 2), with the supply ramp
 VDD   vdd  0 PWL(0 0 10u {vdd})
@@ -20,11 +19,18 @@ CL    vout vref 2p
 VPD   pd   0 DC 0
 VG4   g4   0 DC 0
 xdut vdd 0 vinp vref vout pd g4 texor
+* alive reference after the amplifier: its devices then draw their mismatch after
+* the amplifier's, whose samples stay those of a bench without it
+.include benches/alive_ref.inc
 
 .control
 set num_threads=1
 save vout vref i(vdd) idd_design
-tran 0.1n 12.5u 0 1n
+* Step: at most 10 ns, truncation error at trtol = 1 as in the wake bench; the
+* ramp is slow and the start-up's edges set the step. Against a 1 ns ceiling
+* every figure agreed (tt_3v3_27, ss_3v0_m40, 2026-12-25) at a sixth of the time.
+option trtol=1
+tran 0.1n 12.5u 0 10n
 let m_idd = -9e99
 let m_iddd = -9e99
 let m_v0 = -9e99
@@ -38,12 +44,13 @@ if m_idd = -9e99 or m_iddd = -9e99 or m_v0 = -9e99 or m_v1 = -9e99
   echo "ramp: a measure of the alive guard failed; no settle_ns"
 else
   let idd = -m_idd
-  let didd = idd/m_iddd - 1
   let dv = m_v1 - m_v0
-  echo "ramp: supply current $&idd A against $&m_iddd A design ($&didd), step gives $&dv V"
   if m_iddd le 0
-    echo "ramp: no design supply current for this (vdd, temperature); not proved alive; no settle_ns"
+    echo "ramp: supply current $&idd A, step gives $&dv V"
+    echo "ramp: no design supply current (the NB copies carry none); not proved alive; no settle_ns"
   else
+    let didd = idd/m_iddd - 1
+    echo "ramp: supply current $&idd A against $&m_iddd A design ($&didd), step gives $&dv V"
     if abs(didd) gt 0.25 or dv lt 0.019 or dv gt 0.021
       echo "ramp: not alive (supply current outside +-25 % of design or step not 20 mV +-5 %); no settle_ns"
     else

@@ -36,7 +36,10 @@
 #     wake-up in a sweep of pulses from 5 to 700 ns (ss_3v0_m40, 2026-12-25:
 #     198 ns at 15 ns against 170 ns after a full power-down and 171 and 186
 #     ns at 5 and 25 ns)
-# Release of b to h: the start of PD's 1 ns fall (t0 of the wake bench).
+#  i, j  as b and c with VINP at VREF + 0.1 V (design review R29: off mid-rail
+#     the wake-up is longer); VSRC steps 5 ns into i's power-down
+#  k, l  as b and c with VINP at VREF - 0.1 V; VSRC steps 5 ns into k's
+# Release of b to l: the start of PD's 1 ns fall (t0 of the wake bench).
 #
 # Figures, each from its case's release:
 #  ready_X_ns  READY's rise through 0.9 V on the bridge output
@@ -44,14 +47,14 @@
 #              value and the VDD supply current entering and staying within 2 %
 #              of its final value; finals at the end of the case's enabled
 #              interval; 0 if already inside at the release
-#  margin_ns   (earliest ready_X_ns over a to h) - (largest wake_X_ns over a to
-#              h): the conservative reading of row ready_after_wake (each case's
+#  margin_ns   (earliest ready_X_ns over a to l) - (largest wake_X_ns over a to
+#              l): the conservative reading of row ready_after_wake (each case's
 #              READY and wake-up from that case's own last release)
-#  latest_ns   the latest ready_X_ns over b to h (row ready_latency)
+#  latest_ns   the latest ready_X_ns over b to l (row ready_latency)
 # Alive (specification, "Alive"; review R7): the mean supply current over the
 # last 200 ns of every case's enabled interval within +-25 % of the design value
-# for this corner (benches/design_idd.inc), and a 10 mV step at VSRC 50 ns
-# after the last interval giving 20 mV +-5 % at VOUT 400 ns later. No figure
+# measured over the same 200 ns (benches/alive_ref.inc), and a 10 mV step at
+# VSRC 50 ns after the last interval giving 20 mV +-5 % at VOUT 400 ns later. No figure
 # of a run that is not alive (exit 0: the rows then fail as not measured).
 # Checks: READY is 0 (below 0.1 V, so neither 1 nor unknown) while PD is high
 # and from rst_n's assertion to 20 ns after its release, and stays at 1 (above
@@ -60,15 +63,23 @@
 # unreadable line of output, a failed measure, a READY that never rises or a
 # failed check.
 #
+# Clock: it runs from CLKLEAD before each release (across every PD pulse) to
+# CLKRUN after it, on the 20 ns grid of the first edge, and is held low
+# elsewhere. Outside those windows the sequencer cannot move: PD or rst_n holds
+# it cleared, or READY is up and its count has stopped. Each clock edge is a
+# breakpoint that cuts the solver's step; the edges of the 10 us ramp, of the
+# full power-downs and of the settled intervals took most of the time points.
+#
 # Step control: a crossing reaches Icarus at the first accepted time point
 # after it (tool notes), so a pacer source puts a time point every 50 ps from
 # 1 ns before to 2 ns after each PD and rst_n edge (PD and the clock then cross
-# in their true order 0.2 ns apart); elsewhere the step is at most 1 ns, as in
-# the ramp bench (the clock's own edges cut it every 10 ns). A run at 0.5 ns
-# (the wake bench's step) moved no figure by more than 1 ns and took a third
-# longer (tt_3v3_27, 2026-12-25). ngspice lowers trtol from 7 to 1 for the
-# whole circuit when an XSPICE device is present; xtrtol = 7 keeps the analog
-# step control of the wake and ramp benches.
+# in their true order 0.2 ns apart). Elsewhere the step is at most TMAX: the
+# clock's edges cut it every 10 ns while the clock runs, the truncation error
+# through the wake-ups, and the quiet stretches (the ramp, power-down, the
+# settled intervals) need no finer one. The truncation error is judged at
+# trtol = 1, as in the wake bench (ngspice's xtrtol, its default when an
+# XSPICE device is present): at trtol = 7 and this ceiling, wake-ups off
+# mid-rail read up to 16 ns long (design note 39).
 
 set root [pwd]
 set dir  $env(SIGNOFF_DIR)
@@ -79,7 +90,7 @@ proc fail {msg} {
 }
 
 # --- times (ns) ------------------------------------------------------------
-set TMAX   1.0         ;# max solver step, ns (as the ramp bench)
+set TMAX   10.0        ;# max solver step, ns (as the wake bench)
 set PER    20.0        ;# clock period
 set CLK0   10.0        ;# first rising 0.9 V crossing of the clock
 set TRAMP  10000.0     ;# ramp end and rst_n release
@@ -87,6 +98,9 @@ set TPD    1000.0      ;# fully powered down
 set TEN    2000.0      ;# enabled interval after a full power-down or the ramp
 set TENP   1500.0      ;# enabled interval after a pulse
 set PHASE  0.2         ;# PD's mid-fall from the rising clock edge
+set CLKLEAD 100.0      ;# clock before each release: across every PD pulse
+set CLKRUN 500.0       ;# clock after each release: READY by 300 ns, then held
+set VOFF   0.1         ;# VINP - VREF of cases i to l
 set TIMEOUT 1080       ;# s: ngspice is stopped after 18 min (a hang, not a limit)
 
 # first rising clock crossing at or after t
@@ -96,13 +110,16 @@ proc edge_after {t} {
 }
 
 # cases: name, PD rise start, release (PD fall start or rst_n rise), end of the
-# enabled interval (finals); PD's fall crosses 0.9 V (1.8 V levels) 0.5 ns into it
+# enabled interval (finals), VINP - VREF; PD's fall crosses 0.9 V (1.8 V levels)
+# 0.5 ns into it
 set cases {}
 set rel_a $TRAMP
 set end_a [expr {$rel_a + $TEN}]
-lappend cases [list a {} $rel_a $end_a]
+lappend cases [list a {} $rel_a $end_a 0]
 set t $end_a
-foreach {name width sign} {b full 1 c full -1 d 5 1 e 5 -1 f 25 1 g 25 -1 h 15 -1} {
+foreach {name width sign vin} [list b full 1 0 c full -1 0 d 5 1 0 e 5 -1 0 \
+        f 25 1 0 g 25 -1 0 h 15 -1 0 i full 1 $VOFF j full -1 $VOFF \
+        k full 1 -$VOFF l full -1 -$VOFF] {
     if {$width eq "full"} {
         set rise [expr {$t + 10.0}]
         set k [edge_after [expr {$rise + $TPD + 1.0}]]
@@ -114,7 +131,7 @@ foreach {name width sign} {b full 1 c full -1 d 5 1 e 5 -1 f 25 1 g 25 -1 h 15 -
         set rise [expr {$rel - $width}]
         set end [expr {$rel + $TENP}]
     }
-    lappend cases [list $name $rise $rel $end]
+    lappend cases [list $name $rise $rel $end $vin]
     set t $end
 }
 set tstep  [expr {$t + 50.0}]          ;# the alive step at VSRC
@@ -139,6 +156,31 @@ foreach c [lrange $cases 1 end] {
     append pd " [ns $rise] 0 [ns [expr {$rise + 1}]] {vdd} [ns $rel] {vdd} [ns [expr {$rel + 1}]] 0"
     lappend pacer_at $rise $rel
 }
+# VSRC: VINP's offset steps 5 ns into a full power-down, only there
+set src "0 0"
+set vnow 0
+foreach c [lrange $cases 1 end] {
+    lassign $c name rise rel end vin
+    if {$vin == $vnow} continue
+    if {$rel - $rise < $TPD} { fail "case $name: VINP may change only in a full power-down" }
+    append src " [ns [expr {$rise + 5}]] $vnow [ns [expr {$rise + 6}]] $vin"
+    set vnow $vin
+}
+append src " [ns $tstep] $vnow [ns [expr {$tstep + 1}]] [format %.4g [expr {$vnow + 0.01}]]"
+# clock: 0.5 ns edges, rising through 0.9 V at CLK0 + k PER, in its windows
+set clk "0 0"
+set k0 -1
+foreach c $cases {
+    lassign $c name rise rel
+    set ka [expr {max($k0 + 1, int(ceil(($rel - $CLKLEAD - $CLK0) / $PER)))}]
+    set kb [expr {int(floor(($rel + $CLKRUN - $CLK0) / $PER))}]
+    for {set k $ka} {$k <= $kb} {incr k} {
+        set tk [expr {$CLK0 + $k * $PER}]
+        append clk " [ns [expr {$tk - 0.25}]] 0 [ns [expr {$tk + 0.25}]] 1.8"
+        append clk " [ns [expr {$tk + 9.75}]] 1.8 [ns [expr {$tk + 10.25}]] 0"
+    }
+    set k0 $kb
+}
 set rst "0 1.8 [ns 2.0] 1.8 [ns 3.0] 0 [ns $rel_a] 0 [ns [expr {$rel_a + 1}]] 1.8"
 # pacer: a corner every 50 ps from 1 ns before to 2 ns after each edge start
 set pacer "0 0"
@@ -153,21 +195,23 @@ puts $f "Texor: READY against wake-up, transistors and sequencer (benches/ready.
 .include $env(SIGNOFF_HEADER)
 .include $env(SIGNOFF_NETLIST)
 .include [file join $root design texor.spice]
-.include [file join $root benches design_idd.inc]
 
 * fixture (Texor specification, section 2), with the supply ramp of case a
 VDD   vdd  0 PWL(0 0 [ns $TRAMP] {vdd})
 BREF  vref 0 V = 'V(vdd)/2'
-VSRC  src  vref PWL(0 0 [ns $tstep] 0 [ns [expr {$tstep + 1}]] 10m)
+VSRC  src  vref PWL($src)
 RS    src  vinp 50
 RL    vout vref 5k
 CL    vout vref 2p
 VPD   pd   0 PWL($pd)
 VG4   g4   0 DC 0
 xdut vdd 0 vinp vref vout pd g4 texor
+* alive reference after the amplifier: its devices then draw their mismatch after
+* the amplifier's, whose samples stay those of a bench without it
+.include [file join $root benches alive_ref.inc]
 
 * the sequencer's side: clock, power-on reset, PD at 1.8 V levels (ideal divider)
-VCLK  clk   0 PULSE(0 1.8 [ns [expr {$CLK0 - 0.25}]] 0.5n 0.5n 9.5n [ns $PER])
+VCLK  clk   0 PWL($clk)
 VRST  rst_n 0 PWL($rst)
 BPDS  pds   0 V = 'V(pd) * 1.8 / {vdd}'
 .model a2d adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p)
@@ -184,18 +228,16 @@ RPACE pace 0 1k
 
 .control
 set num_threads=1
-set xtrtol=7
+set xtrtol=1
 save vout i(vdd) ready idd_design
 tran 0.1n [ns $tstop] 0 [ns $TMAX]
 set wr_singlescale
 set wr_vecnames
-wrdata ready.dat v(vout) i(vdd) v(ready)
+wrdata ready.dat v(vout) i(vdd) v(ready) v(idd_design)
 let npts = length(time)
 let tend = time\[npts - 1\]
-let iddd = v(idd_design)\[npts - 1\]
 echo \"RDY npts \$&npts\"
 echo \"RDY tend \$&tend\"
-echo \"RDY idd_design \$&iddd\"
 echo \"RDY done\"
 .endc
 .end"
@@ -226,27 +268,29 @@ foreach line [split $log \n] {
     }
     set rdy($k) $v
 }
-foreach k {done npts tend idd_design} {
+foreach k {done npts tend} {
     if {![info exists rdy($k)]} { fail "the deck printed no $k" }
 }
 if {$rdy(tend) < 1e-9 * $tstop * (1 - 1e-9)} {
     fail "the transient stopped at $rdy(tend) s before its end"
 }
 
-# waveforms: time, VOUT, I(VDD), READY; one number a field, all rows read
+# waveforms: time, VOUT, I(VDD), READY, design current; one number a field,
+# all rows read
 set f [open ready.dat]; set head [gets $f]; set data [read $f]; close $f
-if {[llength $head] != 4} { fail "ready.dat: header '$head' is not four columns" }
-set T {}; set VO {}; set ID {}; set RD {}
+if {[llength $head] != 5} { fail "ready.dat: header '$head' is not five columns" }
+set T {}; set VO {}; set ID {}; set RD {}; set DS {}
 set n 0
 foreach line [split $data \n] {
     if {[string trim $line] eq ""} continue
     set w [regexp -all -inline {\S+} $line]
-    if {[llength $w] != 4} { fail "ready.dat: unreadable row '$line'" }
+    if {[llength $w] != 5} { fail "ready.dat: unreadable row '$line'" }
     foreach x $w {
         if {![string is double -strict $x]} { fail "ready.dat: unreadable row '$line'" }
     }
-    lassign $w t vo i r
+    lassign $w t vo i r d
     lappend T [expr {1e9 * $t}]; lappend VO $vo; lappend ID [expr {-$i}]; lappend RD $r
+    lappend DS $d
     incr n
 }
 if {$n != int($rdy(npts))} { fail "ready.dat holds $n rows, the transient $rdy(npts)" }
@@ -337,8 +381,8 @@ proc span {ta tb} {
     return [list $lo $hi]
 }
 
-set idd_design $rdy(idd_design)
 set alive 1
+set nodesign 0
 set ready_min 1e9; set wake_max -1e9; set latest -1e9
 foreach c $cases ci [lrange $cases 1 end] {
     lassign $c name rise rel end
@@ -366,6 +410,8 @@ foreach c $cases ci [lrange $cases 1 end] {
     set wk [expr {max($wv, $wi)}]
     # alive: mean supply current over the interval's last 200 ns
     set imean [mean ID [expr {$end - 200.0}] $end]
+    set idd_design [mean DS [expr {$end - 200.0}] $end]
+    if {$idd_design <= 0} { set nodesign 1 }
     set dev [expr {$idd_design > 0 ? $imean / $idd_design - 1 : 1e9}]
     set ok [expr {abs($dev) <= 0.25}]
     if {!$ok} { set alive 0 }
@@ -380,9 +426,9 @@ foreach c $cases ci [lrange $cases 1 end] {
 # alive: the 10 mV step after the last interval
 set v0 [at VO $tstep]; set v1 [at VO $tstepr]
 set dv [expr {$v1 - $v0}]
-puts [format "ready: step at VSRC gives %.5f V at VOUT; design supply current %.4g A" $dv $idd_design]
-if {$idd_design <= 0} {
-    puts "ready: no design supply current for this (vdd, temperature); not proved alive; no figure"
+puts [format "ready: step at VSRC gives %.5f V at VOUT" $dv]
+if {$nodesign} {
+    puts "ready: no design supply current in a case (the NB copies carry none); not proved alive; no figure"
     exit 0
 }
 if {!$alive || $dv < 0.019 || $dv > 0.021} {

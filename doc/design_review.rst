@@ -68,9 +68,9 @@ the sign-off and are met, but these cells were not rewritten. Crossings from
    * - R7
      - A dead amplifier reads as perfect
      - serious (the project's reading)
-     - alive guard in wake, ramp and offset (supply current within 25 % of benches/design_idd.inc and a 10 mV step)
+     - alive guard in wake, ramp, offset and ready (supply current within 25 % of the design value and a 10 mV step); the design value is measured in the same run, 82.4 times the current of a copy of the NB diode (benches/alive_ref.inc)
      - planted fault no_injector (caught by spec:wakeup)
-     - met; benches/design_idd.inc carries the extracted design's currents (2026-12-25)
+     - met; the guard holds at the five corners, the four crossings and off-corner supplies (design note 38)
    * - R8
      - An injector that never turns off passes every locked row
      - serious (the project's reading)

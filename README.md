@@ -136,8 +136,9 @@ everything that fails is on signoff/pending with its figure and reason.
 - `benches/` plain ngspice decks: the specification's rows (ac, step, thd, wake,
   ramp, pdown, power, offset), the design review's (swing with its post script,
   zx, gainsw, zmirror, bias, shuntpm, stress) and the drawn blocks' own
-  (core_zx, core_alpha, outbuf_blk, fbnet_blk); `design_idd.inc` holds the design supply current by
-  corner for the alive guard. Command benches (Tcl): `ready.tcl` (transistors
+  (core_zx, core_alpha, outbuf_blk, fbnet_blk); `alive_ref.inc` gives the
+  alive guard its design supply current, measured in the same run from a copy
+  of the bias cell's NB diode. Command benches (Tcl): `ready.tcl` (transistors
   and the sequencer through d_cosim), `seq.tcl` (the sequencer's bench in
   Icarus).
 - `model/` the real-number model `texor.sv`, its parameter extraction and
