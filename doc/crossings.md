@@ -61,7 +61,18 @@ What the crossings showed:
   sink at VOUT = VREF - 0.25 V). The crossings are outside CI and carry no
   swing row; the other rows of this table were not run again.
 
-Not run here: wake, ramp and offset. Their alive guard compares the supply
-current with benches/design_idd.inc, which knows the design current only at the
-locked corners' (VDD, temperature) pairs, so at these corners it withholds
-their figures by design.
+The start-up, offset and READY benches were run at the four crossings once
+their alive guard took its design current from the same run (design note 38;
+`signoff sim signoff/crossings.toml wake offset ramp ready --samples 0`,
+2026-12-25). Every run was alive, with its supply current -8.6 to +6.0 % from
+the design value, and every figure is within its row:
+
+| crossing | wake-up (ns) | VINP +0.1 / -0.1 V (ns) | Z, nodes held (ns) | READY margin (ns) | offset (mV) |
+|---|---|---|---|---|---|
+| ss_3v6_m40 | 42.1 | 39.5 / 45.7 | 41.2 to 44.4 | 90.88 | 1.19 |
+| ff_3v0_85 | 39.0 | 37.8 / 40.1 | 38.4 to 39.6 | 82.57 | 2.08 |
+| ss_3v0_m40_rclow | 49.4 | 48.8 / 57.3 | 41.2 to 56.3 | 84.28 | 0.36 |
+| ff_3v6_85_rchigh | 34.6 | 33.7 / 35.1 | 34.2 to 35.1 | 84.35 | 3.35 |
+
+The supply ramp settled before its end (settle_ns 0) and READY came at most
+160.45 ns after PD fell at every crossing.

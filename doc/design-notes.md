@@ -415,3 +415,61 @@ design/texor.spice; "extracted" means ccii_yx and ccii_z from layout/core.tcl.
     76.0 ns over 30 samples at ss_3v0_m40, 106.1 ns at the slowest node row
     (Z held at VDD), so the sequencer's count became N = 6 (`signoff sim`,
     2026-12-25).
+
+## Benches: wake-up off mid-rail, the alive guard and CI time
+
+38. **The alive guard withheld figures wherever its table had no entry.** The
+    wake, ramp, offset and ready benches compared the supply current with a
+    table of design currents keyed on (VDD, temperature) at the five corners:
+    at ss with VDD = 3.3 V and -40 C it found no entry (no figure), and at the
+    crossing ss_3v0_m40_rclow the constant-gm bias draws 0.95 mA against the
+    table's 0.553 mA (every sample not alive). Cause: the design current
+    follows the bias core's resistor and transistors, which a table of five
+    points cannot know elsewhere. Fix: the design value is measured in the
+    same run (benches/alive_ref.inc): ten copies of the bias cell's NB diode
+    (W/L 4/1 each), gates and drains driven from NB by an ideal buffer, times
+    8.24, plus the load current (VOUT - VREF)/5 kohm. Two first forms missed.
+    One copy read the main run at -21 to +14 % of design over 30 samples at
+    ss_3v0_m40, and the run with VINP at VREF - 0.1 V at -26.7 % in one
+    sample: the copy's own Vth mismatch moves its current by about 4 %, and a
+    class-AB output sinking the load current draws 37 uA less from VDD. One
+    copy ten times as wide tracked the corners worse (-2.8 to -15.3 %), its
+    width being in another model bin. Now (`signoff sim`, 2026-12-25): -5.3
+    to +3.8 % at the five corners, -8.6 to +6.0 % at the four crossings, -4.4
+    to -0.4 % at ss_3v0_m40 with VDD = 3.3 V and at ff_3v6_85 with VDD =
+    3.0 V, -15.4 to +11.2 % over 30 samples at ss_3v0_m40 (wake and ready) and
+    -14.8 to +12.6 % over the offset row's 150 samples; every run alive. With
+    the planted fault no_injector the copies carry no current and the wake
+    bench prints no figure at any of the five corners, so spec:wakeup fails.
+39. **The sign-off took 47 to 57 minutes, and the first faster wake bench read
+    the off-mid-rail wake-ups up to 16 ns long.** Cause of the time: the wake
+    bench held the solver at 0.5 ns through 14 us of transients, most of it
+    quiet power-down and settled output; the ready bench held it at 1 ns over
+    26 us with a breakpoint at every clock edge, 51,428 time points, most of
+    them in the 10 us ramp (rst_n holds the sequencer in reset), the full
+    power-downs and the settled intervals. A 10 ns ceiling kept the old runs'
+    figures within 1.5 ns, but the runs with VINP at VREF +- 0.1 V read 79.0
+    and 85.7 ns at ss_3v0_m40 against 63.4 and 76.4 ns at a 0.25 ns ceiling:
+    at ngspice's default trtol of 7 the truncation error let a slow tail
+    through. Fix: a 10 ns ceiling at trtol = 1 (ngspice's own setting in a
+    deck with XSPICE devices) in the wake, offset, ramp and ready benches, and
+    the ready bench's clock only from 100 ns before each release to 500 ns
+    after it. Every wake figure lies within 1.2 ns of the 0.25 ns run
+    (ss_3v0_m40). Old and new benches in one `signoff sim` at tt_3v3_27 and
+    ss_3v0_m40 (2026-12-25): wake figures within 1.1 ns, READY's cases a to h
+    within 0.6 ns, offset within 1 uV, supply currents within 0.01 %; ready
+    139 and 144 s down to 55 and 56 s with four cases more, wake 54 and 58 s
+    down to 14 s with two runs more, offset 7 and 9 s down to 3 and 4 s, ramp
+    27 and 28 s down to 4 and 5 s. Weighted by the sign-off's runs (35 ready,
+    35 wake, 150 offset) the three benches take 3000 s of one core instead of
+    8100 s.
+40. **Devices of a bench placed ahead of the amplifier changed its mismatch
+    samples.** With the alive reference's copies included before the
+    amplifier's instance, the 30 samples at ss_3v0_m40 were other draws: the
+    slowest main-run wake-up read 73.4 ns instead of 75.9 ns, the start with Z
+    at VDD 101.5 ns instead of 106.0 ns. Cause: ngspice draws each device's
+    mismatch in netlist order, so every device ahead of the amplifier shifts
+    the draws after it. Fix: each deck includes benches/alive_ref.inc after
+    the amplifier. The offset over 10 samples at tt_3v3_27 then equals the old
+    bench's to 1 uV, and the 30 samples' wake-ups at ss_3v0_m40 (59.1 to 75.9
+    ns, 75.4 to 106.0 ns with Z held at VDD) match note 37's within 0.1 ns.
