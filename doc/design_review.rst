@@ -149,6 +149,12 @@ the sign-off and are met, but these cells were not rewritten. Crossings from
      - the stress bench adds the kit's value less the extraction's at ccii_yx's B (6.7 fF) and T (45.3 fF) and outbuf's B (7.8 fF) and OUT (16 fF)
      - own rows stress_overshoot2/4, stress_x_settled2/4
      - met: overshoot at most 0.4 % (+2) and 4.0 % (+4)
+   * - R29
+     - Wake-up with the input off mid-rail is half as long again; the READY rows never saw it
+     - moderate
+     - none needed in the circuit: the wake bench's runs with VINP at VREF +- 0.1 V, and READY's cases i to l from a full power-down at both offsets and both clock phases, so that margin_ns covers them; the sequencer's N = 6 kept
+     - own rows wakeup_vin_high/low (five corners), wakeup_vin_high/low_mc (30 samples at ss_3v0_m40); ready_after_wake_mc
+     - met: 27.8 to 64.6 ns and 30.4 to 76.4 ns over the corners, 55.9 to 76.1 ns and 70.5 to 86.8 ns over the samples; READY margin 58.24 to 74.87 ns over the samples (design notes 38, 39)
    * - Second review, case 1
      - Z floats in power-down
      - serious
