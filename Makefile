@@ -116,9 +116,8 @@ plots: core-layout
 
 # the crossings (doc/crossings.md), once and outside CI: each block's short benches
 # at slow-cold-high, fast-hot-low and passives against transistors; doc/crossings.md
-# records what ran. The wake bench is left out: its alive guard knows the design
-# current only at the locked corners.
-CROSS_BENCHES := ac step thd swing zx gainsw zmirror bias shuntpm stress pdown power
+# records what ran.
+CROSS_BENCHES := ac step thd swing zx gainsw zmirror bias shuntpm stress pdown power wake ramp offset ready
 CROSS_CORNERS := ss_3v6_m40,ff_3v0_85,ss_3v0_m40_rclow,ff_3v6_85_rchigh
 crossings: core-layout
 	-signoff sim signoff/crossings.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) --samples 0 -j $(shell nproc) --out build/signoff/crossings

@@ -32,6 +32,8 @@ set rows {
     wake   pb_ns          "wake: PB within 1 % (ns)"
     wake   x_ns           "wake: X within 2 mV (ns)"
     wake   z_ns           "wake: Z within 4 mV (ns)"
+    wake   wake_ip_ns     "wake-up, VINP at VREF + 0.1 V (ns)"
+    wake   wake_im_ns     "wake-up, VINP at VREF - 0.1 V (ns)"
     wake   wake_z_hi_ns   "wake-up from Z at VDD (ns)"
     wake   wake_z_lo_ns   "wake-up from Z at VSS (ns)"
     pdown  idd_z_hi_ua    "powered down from Z at VDD (uA)"
