@@ -27,9 +27,9 @@ xdut vdd 0 vinp vref vout pd g4 texor
 set num_threads=1
 save vout vref i(vdd) idd_design
 * Step: at most 10 ns, truncation error at trtol = 1 as in the wake bench; the
-* offset is a mean over a settled 100 ns. Against a 1 ns ceiling the offset
-* agreed to 1 uV, the supply current to 0.01 % (tt_3v3_27, ss_3v0_m40,
-* 2026-12-25).
+* offset is a mean over a settled 100 ns. Against a copy at a 1 ns ceiling
+* the offset agreed to 1 uV, the supply current to 0.01 % (`signoff sim` of
+* both, tt_3v3_27 and ss_3v0_m40, 2026-12-25).
 option trtol=1
 tran 0.1n 2.7u 0 10n
 let m_idd = -9e99

@@ -84,7 +84,8 @@
 # XSPICE device is present): at trtol = 7 and this ceiling, wake-ups off
 # mid-rail read up to 16 ns long (design note 39). Against the former 1 ns
 # ceiling with the clock running throughout, cases a to h agreed within 0.6 ns
-# and the supply currents within 0.1 % (tt_3v3_27, ss_3v0_m40, 2026-12-25).
+# and the supply currents within 0.1 % (`signoff sim` of both, tt_3v3_27 and
+# ss_3v0_m40, 2026-12-25).
 
 set root [pwd]
 set dir  $env(SIGNOFF_DIR)

@@ -118,8 +118,8 @@ foreach run 1 2 3 4 5 6 7
   * which clears it; at ngspice's default of 7 the off-mid-rail wake-ups read
   * up to 16 ns long at this ceiling, design note 39). The wake-up's edges set
   * the step; the power-down before t0 and the settled stretch after need no
-  * finer one. Against a 0.25 ns ceiling every figure agreed within 1.2 ns
-  * (ss_3v0_m40, 2026-12-25).
+  * finer one. Against a copy at a 0.25 ns ceiling every figure agreed within
+  * 1.2 ns (`signoff sim` of both, ss_3v0_m40, 2026-12-25).
   option trtol=1
   tran 0.1n $&td 0 10n
   let t0v = $s_t0

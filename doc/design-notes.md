@@ -448,7 +448,7 @@ design/texor.spice; "extracted" means ccii_yx and ccii_z from layout/core.tcl.
     26 us with a breakpoint at every clock edge, 51,428 time points, most of
     them in the 10 us ramp (rst_n holds the sequencer in reset), the full
     power-downs and the settled intervals. A 10 ns ceiling kept the old runs'
-    figures within 1.5 ns, but the runs with VINP at VREF +- 0.1 V read 79.0
+    figures within 1.1 ns, but the runs with VINP at VREF +- 0.1 V read 79.0
     and 85.7 ns at ss_3v0_m40 against 63.4 and 76.4 ns at a 0.25 ns ceiling:
     at ngspice's default trtol of 7 the truncation error let a slow tail
     through. Fix: a 10 ns ceiling at trtol = 1 (ngspice's own setting in a
