@@ -14,10 +14,12 @@
 * (VOUT - VREF)/5 kohm, which a class-AB output draws from VDD when it sources
 * and no longer draws when it sinks (+-37 uA at VINP = VREF +- 0.1 V). Ratio:
 * supply current over the copies' at tt_3v3_27, input at VREF. Supply current
-* against this value (wake and ready benches, 2026-12-25): -5.3 to +3.8 % at
+* against this value (`signoff sim` of the wake and ready benches with
+* signoff/texor.toml and signoff/crossings.toml, 2026-12-25): -5.3 to +3.8 % at
 * the five corners, -8.6 to +6.0 % at the four crossings, -15.4 to +11.2 % over
-* 30 mismatch samples at ss_3v0_m40 (sigma 5.7 %), all within the guard's
-* +-25 %.
+* 30 mismatch samples at ss_3v0_m40 (sigma 5.7 %). The guard's +-25 % (the
+* specification's) holds the corner tracking and three sigma of mismatch, 22 %
+* at the worst corner.
 *
 * A bias core that never started carries no current on NB: below 10 uA (70 to
 * 225 uA at the five corners) the node reads 0, and the guard withholds the
