@@ -457,12 +457,13 @@ design/texor.spice; "extracted" means ccii_yx and ccii_z from layout/core.tcl.
     after it. Every wake figure lies within 1.2 ns of the 0.25 ns run
     (ss_3v0_m40). Old and new benches in one `signoff sim` at tt_3v3_27 and
     ss_3v0_m40 (2026-12-25): wake figures within 1.1 ns, READY's cases a to h
-    within 0.6 ns, offset within 1 uV, supply currents within 0.01 %; ready
-    139 and 144 s down to 55 and 56 s with four cases more, wake 54 and 58 s
-    down to 14 s with two runs more, offset 7 and 9 s down to 3 and 4 s, ramp
-    27 and 28 s down to 4 and 5 s. Weighted by the sign-off's runs (35 ready,
-    35 wake, 150 offset) the three benches take 3000 s of one core instead of
-    8100 s.
+    within 0.6 ns (the supply current's 2 % settling, where note 28 met the
+    trapezoidal ringing, within 0.4 ns), offset within 1 uV, supply currents
+    within 0.01 %; ready 139 and 144 s down to 55 and 56 s with four cases
+    more, wake 54 and 58 s down to 14 s with two runs more, offset 7 and 9 s
+    down to 3 and 4 s, ramp 27 and 28 s down to 4 and 5 s. Weighted by the
+    sign-off's runs (35 ready, 35 wake, 150 offset) the three benches take
+    3000 s of one core instead of 8100 s.
 40. **Devices of a bench placed ahead of the amplifier changed its mismatch
     samples.** With the alive reference's copies included before the
     amplifier's instance, the 30 samples at ss_3v0_m40 were other draws: the
