@@ -14,14 +14,14 @@
 # the schematic's (drain gate source body). A size change is an edit of this table;
 # a device added needs its line here and its fingers in a row of the floorplan.
 # Fingers are about 10 um wide; XMFP/XMZP use 5 um so that 6 units each make a
-# common centroid; XMZPC's 82 um is 8 x 10.25; XMIA's 52 um is 8 x 6.5; XMIB and its
-# diode XMBD are 6 x 5 each, interdigitated (d AB AB AB d in units of two);
+# common centroid; XMZPC's 82 um is 8 x 10.25; XMIA's 42 um is 8 x 5.25; XMIB and its
+# diode XMBD are 6 x 4 each, interdigitated (d AB AB AB d in units of two);
 # XM3T, the 2 / 2.5 um systematic-offset trim in parallel with XM3, is one finger at
 # the end of the cascodes' row.
 # ---------------------------------------------------------------------------
 set sizes {
   {cell    name  type W     L    nf  wf     d    g    s    b}
-  {ccii_yx XMT   n    40    1    4   10     T    NB   VSS  VSS}
+  {ccii_yx XMT   n    36    1    4   9      T    NB   VSS  VSS}
   {ccii_yx XM1   n    40    2    4   10     D1   Y    T    T}
   {ccii_yx XM2   n    40    2    4   10     G    X    T    T}
   {ccii_yx XM3   p    80    1    8   10     E1   D1   VDD  VDD}
@@ -29,11 +29,11 @@ set sizes {
   {ccii_yx XM3C  p    80    0.75 8   10     D1   PC   E1   VDD}
   {ccii_yx XM4C  p    80    0.75 8   10     G    PC   E2   VDD}
   {ccii_yx XM3T  p    2    2.5  1   2      E1   D1   VDD  VDD}
-  {ccii_yx XMIA  p    52    1    8   6.5    A    PB   VDD  VDD}
+  {ccii_yx XMIA  p    42    1    8   5.25   A    PB   VDD  VDD}
   {ccii_yx XMLP  p    36    0.5  4   9      BD   G    A    A}
   {ccii_yx XMLN  n    12    0.5  2   6      VDD  G    B    B}
-  {ccii_yx XMIB  n    30    0.75 6   5      B    BD   VSS  VSS}
-  {ccii_yx XMBD  n    30    0.75 6   5      BD   BD   VSS  VSS}
+  {ccii_yx XMIB  n    24    0.75 6   4      B    BD   VSS  VSS}
+  {ccii_yx XMBD  n    24    0.75 6   4      BD   BD   VSS  VSS}
   {ccii_yx XMXN  n    20    0.5  4   5      DRP  A    X    X}
   {ccii_yx XMXP  p    60    0.5  6   10     DRN  B    X    X}
   {ccii_yx XSA   n    1     0.5  1   1      A    PD   X    VSS}

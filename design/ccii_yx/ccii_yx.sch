@@ -21,17 +21,17 @@ C {ipin.sym} 2200 -120 0 0 {name=p9 lab=PC}
 C {ipin.sym} 2200 -80 0 0 {name=p10 lab=PD}
 C {ipin.sym} 2200 -40 0 0 {name=p11 lab=PDB}
 T {bias lines and power-down} 2140 -250 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 480 600 0 0 {name=MT W=40 L=1 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 480 600 0 0 {name=MT W=36 L=1 nf=1 mult=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 280 420 0 0 {name=M1 W=40 L=2 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 720 420 0 1 {name=M2 W=40 L=2 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 320 120 0 1 {name=M3 W=80 L=1 nf=1 mult=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 680 120 0 0 {name=M4 W=80 L=1 nf=1 mult=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 320 260 0 1 {name=M3C W=80 L=0.75 nf=1 mult=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 680 260 0 0 {name=M4C W=80 L=0.75 nf=1 mult=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1140 120 0 0 {name=MIA W=52 L=1 nf=1 mult=1 ad=15.08 as=15.08 pd=104.58 ps=104.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1140 120 0 0 {name=MIA W=42 L=1 nf=1 mult=1 ad=12.18 as=12.18 pd=84.58 ps=84.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1140 260 0 0 {name=MLP W=36 L=0.5 nf=1 mult=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1140 460 0 0 {name=MLN W=12 L=0.5 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1140 620 0 0 {name=MIB W=30 L=0.75 nf=1 mult=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1140 620 0 0 {name=MIB W=24 L=0.75 nf=1 mult=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1580 260 0 0 {name=MXN W=20 L=0.5 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1580 460 0 0 {name=MXP W=60 L=0.5 nf=1 mult=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1340 260 0 0 {name=SA W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
@@ -93,8 +93,9 @@ N 500 630 500 720 {lab=VSS}
 T {M1, M2: like pair in one isolated p-well, body at the tail T;
 L = 2 um so that the pair's offset stays small (design notes,
 note 3), W L = 80 um^2 >= 11 um^2 (sigma <= 3.5 mV)} -20 760 0 0 0.25 0.25 {layer=4}
-T {MT: tail from NB, 10 n units:
-162 uA at tt} 520 650 0 0 0.25 0.25 {layer=4}
+T {MT: tail from NB, 9 n units:
+117 uA at tt (10 -> 9 for power
+at 3 sigma, note 41)} 520 650 0 0 0.25 0.25 {layer=4}
 T {M3, M4 with the low-voltage cascodes M3C, M4C (gates at PC): equal Vsd
 on M3 and M4, high impedance at G. M3C, M4C at W = 80, L = 0.75 (was 60 / 1): Vsg 55 mV
 lower, so M3, M4 keep 0.22 V of Vsd at ss_3v0_m40, 90 mV over vdsat (swing row, note 26), with
@@ -115,7 +116,7 @@ N 880 450 880 480 {lab=X}
 N 880 480 760 480 {lab=X}
 T {SG: power-down,
 G parks at X (R9)} 820 500 0 0 0.25 0.25 {layer=4}
-T {--- level shifters, 73 and 68 uA at tt:
+T {--- level shifters, 58 uA each at tt:
 buffer G onto the output gates A and B} 880 -200 0 0 0.4 0.4 {layer=4}
 N 1160 90 1160 0 {lab=VDD}
 N 1120 120 1100 120 {lab=PB}
@@ -156,17 +157,20 @@ N 1160 620 1260 620 {lab=VSS}
 C {lab_pin.sym} 1260 620 0 1 {name=l24 sig_type=std_logic lab=VSS}
 N 1160 650 1160 680 {lab=VSS}
 C {lab_pin.sym} 1160 680 0 0 {name=l25 sig_type=std_logic lab=VSS}
-T {MIA: p source on PB, W = 52: 68 uA into A at tt (notes 17,
+T {MIA: p source on PB, W = 42: 58 uA into A at tt (notes 17,
 18; 60 -> 56 with MLP's drain on BD, note 26; 56 -> 52 for
-power over mismatch, note 34: X quiescent 86 uA at tt)
+power over mismatch, note 34; 52 -> 42 for power at 3 sigma,
+note 41: X quiescent 70 uA at tt)
 MLP: p follower G -> A, own n-well at A (R1); its drain
 current feeds MBD, B sink's diode (note 26)} 880 -120 0 0 0.25 0.25 {layer=4}
 T {MLN: n follower G -> B, isolated
 p-well at B (R1)
-MIB: B sink, 68 uA out of B at tt, gate on BD (MBD's diode),
-W = 30, L = 0.75: vdsat 83 mV at ss_3v0_m40, where B sits
-0.15 V above VSS at X = VREF - 0.15 V: 71 mV of headroom
-(swing row, note 26; was W = 20, L = 1 on NB: 24 mV)} 840 700 0 0 0.25 0.25 {layer=4}
+MIB: B sink, 58 uA out of B at tt, gate on BD (MBD's diode),
+W = 24, L = 0.75: scaled with MIA's current (30 -> 24, note 41),
+same current density; B sits 0.15 V above VSS at X = VREF - 0.15 V
+at ss_3v0_m40, and the swing row's least margin stays elsewhere
+(note 26; was W = 20, L = 1 on NB: 24 mV); less capacitance on B
+and BD gives the shunt loop about 0.3 deg} 840 700 0 0 0.25 0.25 {layer=4}
 N 1360 230 1360 190 {lab=A}
 N 1320 260 1300 260 {lab=PD}
 C {lab_pin.sym} 1300 260 0 0 {name=l26 sig_type=std_logic lab=PD}
@@ -244,7 +248,7 @@ drains sitting at D1 and G (architecture,
 section 3: systematic offset; note 18).
 L = 2.5 um: at 0.8 / 1 its narrow channel
 left it 13 mV from triode (note 26)} 820 40 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 300 0 0 {name=MBD W=30 L=0.75 nf=1 mult=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 300 0 0 {name=MBD W=24 L=0.75 nf=1 mult=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 N 2020 270 2020 250 {lab=BD}
 C {lab_pin.sym} 2020 250 0 1 {name=l36 sig_type=std_logic lab=BD}
 N 1980 300 1960 300 {lab=BD}
@@ -262,7 +266,7 @@ N 2020 510 2020 530 {lab=VSS}
 C {lab_pin.sym} 2020 530 0 1 {name=l42 sig_type=std_logic lab=VSS}
 N 2020 480 2060 480 {lab=VSS}
 C {lab_pin.sym} 2060 480 0 1 {name=l43 sig_type=std_logic lab=VSS}
-T {MBD: B sink's diode, = MIB (6 x 5 um,
+T {MBD: B sink's diode, = MIB (6 x 4 um,
 interdigitated), fed by MLP's drain current
 (MIA's): B's sink costs no current of its own
 and runs at 0.63 of its old vdsat (note 26).
