@@ -457,4 +457,10 @@ design/texor.spice; "extracted" means ccii_yx and ccii_z from layout/core.tcl.
     The nominal offset fell, 0.99 mV at tt and 2.19 mV at ff_3v6_85
     (from 1.75 and 3.43 mV) while X stayed where it was (-0.26 mV from
     VREF at tt before and after, dev op run): the change is in the Z
-    path, not in the Y-to-X follower.
+    path, not in the Y-to-X follower. Wake-up at ss_3v0_m40 over 30
+    samples: 58.3 to 75.0 ns, 105.4 ns at the slowest node row (Z held at
+    VDD), bias lines 46.6 to 51.5 ns, so the sequencer's N = 6 stands;
+    READY margin 77.9 ns, latency 160.5 ns (ready bench, nominal sample).
+    model_bw 2.6 to 10.6 % over the five corners (6.4 % before at
+    ss_3v0_85, where it is now largest), within its 15 %; seq_model.params
+    regenerated (`make seq-params`).
