@@ -423,8 +423,8 @@ design/texor.spice; "extracted" means ccii_yx and ccii_z from layout/core.tcl.
     stress overshoot at +4 to 9.4 %.** The nominal was 3.55 mW at tt
     (1.0765 mA; bias 96.7, ccii_yx 269.4, ccii_z 234.7, outbuf 475.6 uA),
     mean + 3 sigma 4.08 mW over 300 mismatch samples. outbuf could give
-    nothing: its output devices run in weak inversion, so Rout follows
-    1/I, and Rout is 144.5 ohm against 150 at ss_3v0_m40, where the bias
+    nothing: its output devices run in weak inversion, so Rout goes
+    about as 1/I, and Rout is 144.5 ohm against 150 at ss_3v0_m40, where the bias
     core runs at 0.57 of its tt current. The bias lines could give nothing
     either: PC settles in 49.3 ns at ss_3v0_m40 against the 60 ns row. So
     the cut came from ccii_yx, and each trial was judged on the shunt
@@ -448,10 +448,13 @@ design/texor.spice; "extracted" means ccii_yx and ccii_z from layout/core.tcl.
     XCC stays at 4.5 um. Result (`signoff sim signoff/texor.toml`, the
     benches above plus thd, swing, wake, gainsw, pdown, bias, power and
     offset, five corners, 2026-12-25): 1.0117 mA, 3.339 mW at tt; over 100
-    samples 2.870 to 3.722 mW, sigma 0.183 mW, mean + 3 sigma 3.904 mW
-    (`signoff sim signoff/texor.toml power --corner tt_3v3_27 --samples
-    100`). Costs: shunt margin 46.2 deg at +2 and +4 (ff_3v6_m40); stress
-    overshoot at +4 7.7 % at ff_3v6_85; step overshoot at +4 6.3 %;
+    samples 2.870 to 3.722 mW, mean 3.354, sigma 0.183 mW, mean + 3 sigma
+    3.904 mW (`signoff sim signoff/texor.toml power --corner tt_3v3_27
+    --samples 100`); over the review's 300 samples 2.870 to 3.808 mW
+    (sample 300, 4.041 mW before), mean 3.356, sigma 0.165, mean + 3
+    sigma 3.850 mW. Costs: shunt margin 46.2 deg at +2 and +4
+    (ff_3v6_m40); stress overshoot at +4 7.7 % at ff_3v6_85; step
+    overshoot at +4 6.3 %;
     swing row 52.6 mV at ss_3v0_m40 (53.4; outbuf, untouched); |Zx| at
     100 MHz 295 ohm and 403 nH at ss_3v0_m40 (242 and 332, pending rows).
     The nominal offset fell, 0.99 mV at tt and 2.19 mV at ff_3v6_85
@@ -459,8 +462,10 @@ design/texor.spice; "extracted" means ccii_yx and ccii_z from layout/core.tcl.
     VREF at tt before and after, dev op run): the change is in the Z
     path, not in the Y-to-X follower. Wake-up at ss_3v0_m40 over 30
     samples: 58.3 to 75.0 ns, 105.4 ns at the slowest node row (Z held at
-    VDD), bias lines 46.6 to 51.5 ns, so the sequencer's N = 6 stands;
-    READY margin 77.9 ns, latency 160.5 ns (ready bench, nominal sample).
-    model_bw 2.6 to 10.6 % over the five corners (6.4 % before at
-    ss_3v0_85, where it is now largest), within its 15 %; seq_model.params
-    regenerated (`make seq-params`).
+    VDD), bias lines 46.6 to 51.5 ns (`signoff sim signoff/texor.toml wake
+    --corner ss_3v0_m40 --samples 30`), so the sequencer's N = 6 stands;
+    READY margin 77.9 ns, latency 160.5 ns (ready bench, nominal sample
+    at ss_3v0_m40). model_bw 2.6 to 10.6 % over the five corners (6.4 %
+    before at ss_3v0_85, where it is now largest), within its 15 %
+    (model bench, five corners); seq_model.params regenerated (`make
+    seq-params`). All runs 2026-12-25.
