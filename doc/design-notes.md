@@ -420,52 +420,52 @@ design/texor.spice; "extracted" means ccii_yx and ccii_z from layout/core.tcl.
 
 41. **Cutting the power from the X stage alone took the in-amplifier shunt
     margin to 45.3 deg, and a larger G capacitor to win it back took the
-    stress overshoot at +4 to 9.4 %.** The nominal was 3.55 mW at tt
-    (1.0765 mA; bias 96.7, ccii_yx 269.4, ccii_z 234.7, outbuf 475.6 uA),
-    mean + 3 sigma 4.08 mW over 300 mismatch samples. outbuf could give
-    nothing: its output devices run in weak inversion, so Rout goes
-    about as 1/I, and Rout is 144.5 ohm against 150 at ss_3v0_m40, where the bias
-    core runs at 0.57 of its tt current. The bias lines could give nothing
-    either: PC settles in 49.3 ns at ss_3v0_m40 against the 60 ns row. So
-    the cut came from ccii_yx, and each trial was judged on the shunt
-    margin and the stress bench (`signoff sim signoff/texor.toml shuntpm
-    zx stress step ac`, five corners, 2026-12-25; supply current from a
-    dev op run at tt_3v3_27). Trials:
-    XMIA 52 -> 40 um: 1.0149 mA, shunt margin 45.3 (+2) and 46.1 deg (+4)
-    at ff_3v6_m40 (from 46.6 and 47.2), stress overshoot at +4 7.0 % at
-    ff_3v6_85 (from 4.0 %). XMIA 44 with the tail XMT 40 -> 32 um:
-    1.0074 mA, 46.4 and 45.7 deg: the tail's cut costs margin at +4, the
-    shifters' at +2. XCC 4.5 -> 5.5 um with XMIA 42 and XMT 36: 46.9 and
+    stress overshoot at +4 to 9.4 %.** The nominal was 3.55 mW at tt (1.0765
+    mA; bias 96.7, ccii_yx 269.4, ccii_z 234.7, outbuf 475.6 uA), mean + 3
+    sigma 4.08 mW over 300 mismatch samples. outbuf could give nothing: its
+    output devices run in weak inversion, so Rout goes about as 1/I, and
+    Rout is 144.5 ohm against 150 at ss_3v0_m40, where the bias core runs at
+    0.57 of its tt current. The bias lines could give nothing either: PC
+    settles in 49.3 ns at ss_3v0_m40 against the 60 ns row. So the cut came
+    from ccii_yx, and each trial was judged on the shunt margin and the
+    stress bench (`signoff sim signoff/texor.toml shuntpm zx stress step
+    ac`, five corners, 2026-12-25; supply current from a dev op run at
+    tt_3v3_27). Trials: XMIA 52 -> 40 um: 1.0149 mA, shunt margin 45.3 (+2)
+    and 46.1 deg (+4) at ff_3v6_m40 (from 46.6 and 47.2), stress overshoot
+    at +4 7.0 % at ff_3v6_85 (from 4.0 %). XMIA 44 with the tail XMT 40 ->
+    32 um: 1.0074 mA, 46.4 and 45.7 deg: the tail's cut costs margin at +4,
+    the shifters' at +2. XCC 4.5 -> 5.5 um with XMIA 42 and XMT 36: 46.9 and
     46.2 deg, but stress overshoot at +4 9.38 % at ff_3v6_85 and bw_ratio
-    0.948 (from 1.093) at ff_3v6_m40. Cause: a slower shunt loop raises
-    |Zx| near the CFOA loop's crossover (note 16), so the G capacitor
-    moves margin from one loop to the other, while less X quiescent
-    current takes it from both. Fix: the cut split between the level
-    shifters and the tail, with the B sink scaled to its current: XMIA
-    52 -> 42 um (58 uA a shifter, X quiescent 85 -> 70 uA), XMT 40 -> 36
-    um (9 n units, 117 uA), XMIB and its diode XMBD 30 -> 24 um (same
-    current density, about 0.3 deg back from B's and BD's capacitance);
-    XCC stays at 4.5 um. Result (`signoff sim signoff/texor.toml`, the
-    benches above plus thd, swing, wake, gainsw, pdown, bias, power and
-    offset, five corners, 2026-12-25): 1.0117 mA, 3.339 mW at tt; over 100
-    samples 2.870 to 3.722 mW, mean 3.354, sigma 0.183 mW, mean + 3 sigma
-    3.904 mW (`signoff sim signoff/texor.toml power --corner tt_3v3_27
-    --samples 100`); over the review's 300 samples 2.870 to 3.808 mW
-    (sample 300, 4.041 mW before), mean 3.356, sigma 0.165, mean + 3
-    sigma 3.850 mW. Costs: shunt margin 46.2 deg at +2 and +4
-    (ff_3v6_m40); stress overshoot at +4 7.7 % at ff_3v6_85; step
-    overshoot at +4 6.3 %;
-    swing row 52.6 mV at ss_3v0_m40 (53.4; outbuf, untouched); |Zx| at
-    100 MHz 295 ohm and 403 nH at ss_3v0_m40 (242 and 332, pending rows).
-    The nominal offset fell, 0.99 mV at tt and 2.19 mV at ff_3v6_85
-    (from 1.75 and 3.43 mV) while X stayed where it was (-0.26 mV from
-    VREF at tt before and after, dev op run): the change is in the Z
-    path, not in the Y-to-X follower. Wake-up at ss_3v0_m40 over 30
-    samples: 58.3 to 75.0 ns, 105.4 ns at the slowest node row (Z held at
-    VDD), bias lines 46.6 to 51.5 ns (`signoff sim signoff/texor.toml wake
-    --corner ss_3v0_m40 --samples 30`), so the sequencer's N = 6 stands;
-    READY margin 77.9 ns, latency 160.5 ns (ready bench, nominal sample
-    at ss_3v0_m40). model_bw 2.6 to 10.6 % over the five corners (6.4 %
-    before at ss_3v0_85, where it is now largest), within its 15 %
-    (model bench, five corners); seq_model.params regenerated (`make
-    seq-params`). All runs 2026-12-25.
+    0.948 (from 1.093) at ff_3v6_m40. Cause: a slower shunt loop raises |Zx|
+    near the CFOA loop's crossover (note 16), so the G capacitor moves
+    margin from one loop to the other, while less X quiescent current takes
+    it from both. Fix: the cut split between the level shifters and the
+    tail, with the B sink scaled to its current: XMIA 52 -> 42 um (58 uA a
+    shifter, X quiescent 85 -> 70 uA), XMT 40 -> 36 um (9 n units, 117 uA),
+    XMIB and its diode XMBD 30 -> 24 um (same current density, about 0.3 deg
+    back from B's and BD's capacitance); XCC stays at 4.5 um. Result
+    (`signoff sim signoff/texor.toml`, the benches above plus thd, swing,
+    wake, gainsw, pdown, bias, power and offset, five corners, 2026-12-25):
+    1.0117 mA, 3.339 mW at tt; over 100 samples 2.870 to 3.722 mW, mean
+    3.354, sigma 0.183 mW, mean + 3 sigma 3.904 mW (`signoff sim
+    signoff/texor.toml power --corner tt_3v3_27 --samples 100`); over the
+    review's 300 samples 2.870 to 3.808 mW (sample 300, 4.041 mW before),
+    mean 3.356, sigma 0.165, mean + 3 sigma 3.850 mW. Costs: shunt margin
+    46.2 deg at +2 and +4 (ff_3v6_m40); stress overshoot at +4 7.7 % at
+    ff_3v6_85; step overshoot at +4 6.3 %; swing row 52.6 mV at ss_3v0_m40
+    (53.4; outbuf, untouched); |Zx| at 100 MHz 295 ohm and 403 nH at
+    ss_3v0_m40 (242 and 332, pending rows). The nominal offset fell, 0.99 mV
+    at tt and 2.19 mV at ff_3v6_85 (from 1.75 and 3.43 mV) while X stayed
+    where it was (-0.26 mV from VREF at tt before and after, dev op run):
+    the change is in the Z path, not in the Y-to-X follower. Wake-up at
+    ss_3v0_m40 over 30 samples: 58.3 to 75.0 ns, 105.4 ns at the slowest
+    node row (Z held at VDD), bias lines 46.6 to 51.5 ns (`signoff sim
+    signoff/texor.toml wake --corner ss_3v0_m40 --samples 30`), so the
+    sequencer's N = 6 stands; READY margin 77.9 ns, latency 160.5 ns (ready
+    bench, nominal sample at ss_3v0_m40). model_bw 2.6 to 10.6 % over the
+    five corners (6.4 % before at ss_3v0_85, where it is now largest),
+    within its 15 % (model bench, five corners); seq_model.params
+    regenerated (`make seq-params`). Offset over 30 samples: 22.6 to 38.9
+    mV^2 (rms 4.8 to 6.2 mV) over the five corners against 64 (`signoff sim
+    signoff/texor.toml offset --samples 30`, five corners). All runs
+    2026-12-25.
