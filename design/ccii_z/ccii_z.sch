@@ -98,7 +98,7 @@ T {MZP = MFP: copy of the DRP current into Z;
 MZPC W = 82, L = 0.75: MCP's current density at note 5's
 30 uA sensor bias; at 17 uA it runs 1.7x denser and ZP sits
 26 mV above DRP. The width that restores it (135 um) took
-+4's overshoot to 6.8 % at ss_3v0_m40 (design notes, note 44)} 1420 40 0 0 0.25 0.25 {layer=4}
++4's overshoot to 6.8 % at ss_3v0_m40 (design notes, note 42)} 1420 40 0 0 0.25 0.25 {layer=4}
 T {--- n sensor at DRN, its bias and its copy into Z} 0 490 0 0 0.4 0.4 {layer=4}
 N 200 540 700 540 {lab=VDD}
 C {lab_pin.sym} 200 540 0 0 {name=l14 sig_type=std_logic lab=VDD}
@@ -134,7 +134,7 @@ not flow into Z (design notes, note 6).
 MSP, MSPC W = 39.4 against MPD, MPDC's 36 (x 1.094): the
 extra 1.6 uA at tt makes up the n copy's lower alpha
 (2.8 % low against the p copy's 1.4 %), which left up to
-3.2 uA at X and 3.43 mV of offset (design notes, note 44)} -100 1060 0 0 0.25 0.25 {layer=4}
+3.2 uA at X and 3.43 mV of offset (design notes, note 42)} -100 1060 0 0 0.25 0.25 {layer=4}
 N 700 590 700 540 {lab=VDD}
 N 700 620 800 620 {lab=VDD}
 C {lab_pin.sym} 800 620 0 1 {name=l23 sig_type=std_logic lab=VDD}
@@ -187,7 +187,7 @@ N 1300 1090 1300 1160 {lab=VSS}
 T {MZN = MFN: copy of the DRN current into Z;
 MZNC W = 27: MCN's current density at 30 uA of
 sensor bias (note 5); at 17 uA ZN sits 39 mV
-below DRN, so alpha_n is the lower (note 44)} 1420 1100 0 0 0.25 0.25 {layer=4}
+below DRN, so alpha_n is the lower (note 42)} 1420 1100 0 0 0.25 0.25 {layer=4}
 N 1300 290 1300 580 {lab=Z}
 N 1300 580 1300 870 {lab=Z}
 N 1300 580 1460 580 {lab=Z}

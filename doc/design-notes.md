@@ -531,7 +531,7 @@ design/texor.spice; "extracted" means ccii_yx and ccii_z from layout/core.tcl.
 
 ## Systematic offset, Z-mirror spread and overdrive (design review R28)
 
-44. **Systematic offset 1.75 to 3.43 mV against the 1.5 mV budget** (offset
+42. **Systematic offset 1.75 to 3.43 mV against the 1.5 mV budget** (offset
     bench, nominal sample, `signoff sim signoff/texor.toml offset --samples 0`,
     2026-12-25): 1.75 mV at tt, 0.42 at ss_3v0_m40, 1.26 at ss_3v0_85, 1.98 at
     ff_3v6_m40 and 3.43 at ff_3v6_85. X sat within 0.56 mV of VREF, and the
@@ -566,25 +566,25 @@ design/texor.spice; "extracted" means ccii_yx and ccii_z from layout/core.tcl.
     that point moves with the offset. Over 30 samples the offset reads
     6.04 mV rms at tt (5.74 before) and 6.51 mV at ff_3v6_85 (6.75), from
     `--samples 30`; the offset_rms row (8 mV) holds.
-45. **The n Z mirror's spread at ss_3v0_m40, sigma 0.0288 against 0.02**
+43. **The n Z mirror's spread at ss_3v0_m40, sigma 0.0288 against 0.02**
     (zmirror bench, `signoff sim signoff/texor.toml zmirror --corner
     tt_3v3_27,ss_3v0_m40,ff_3v6_85 --samples 30`, 2026-12-25). alpha_n's
     sigma is 0.0186 at tt and 0.0168 at ff_3v6_85, and alpha_p's 0.0142 to
     0.0168, all met. Cause: at ss_3v0_m40 the bench's 70 uA (the typical
     quiescent current; the amplifier runs 43 uA there) puts DRN at 0.20 to
     0.28 V, so XMFN and its copy work near triode with ZN about 45 mV below
-    DRN (note 44's densities). alpha_n then follows DRN's level, which
+    DRN (note 42's densities). alpha_n then follows DRN's level, which
     follows the NC line (sigma 27 mV over the samples). Over 30 samples
     (ccii_z as its schematic, ss_3v0_m40) alpha_n correlates with DRN at
     0.93, and DRN's spread accounts for 0.024 of alpha_n's 0.026. Tried at
     ss_3v0_m40: XMZNC at 47 um, ZN level with DRN, 0.0198 on the drawn cell,
-    but +4's step overshoot 6.8 % (note 44); XMCN and XMZNC at 16 and 94 um
+    but +4's step overshoot 6.8 % (note 42); XMCN and XMZNC at 16 and 94 um
     (DRN 31 mV higher) 0.0186 on the schematic, at the same cost in alpha_n;
     XMZNC at L = 0.5 um 0.0172, but +4's overshoot 9.9 % at ss_3v0_m40 and
     -9.8 mV of offset at ff_3v6_85. The bench at 44 uA reads 0.0241. Open:
     the row stands in signoff/pending. A fix has to hold DRN steady against
     the NC line's spread rather than raise alpha_n.
-46. **Recovery from a positive overdrive outlasts wake-up at every corner**
+44. **Recovery from a positive overdrive outlasts wake-up at every corner**
     (overdrive bench, gain +4, `signoff sim signoff/texor.toml overdrive
     --samples 0`, 2026-12-25): 53.5 ns at tt against 39.6 ns of wake-up,
     95.8 against 66.3 ns at ss_3v0_m40, 61.6 against 52.9 ns at ss_3v0_85,
