@@ -16,7 +16,7 @@
 # Fingers are about 10 um wide; XMFP/XMZP use 5 um so that 6 units each make a
 # common centroid; XMZPC's 82 um is 8 x 10.25; XMIA's 42 um is 8 x 5.25; XMIB and its
 # diode XMBD are 6 x 4 each, interdigitated (d AB AB AB d in units of two);
-# XMSP/XMSPC's 39.4 um is 4 x 9.85, beside XMPD/XMPDC's 4 x 9;
+# XMSP/XMSPC's 38 um is 4 x 9.5, beside XMPD/XMPDC's 4 x 9;
 # XM3T, the 2 / 2.5 um systematic-offset trim in parallel with XM3, is one finger at
 # the end of the cascodes' row.
 # ---------------------------------------------------------------------------
@@ -48,8 +48,8 @@ set sizes {
   {ccii_z  XMZPC p    82    0.75 8   10.25  Z    PC   ZP   VDD}
   {ccii_z  XMFN  n    20    0.5  4   5      DRN  GN   VSS  VSS}
   {ccii_z  XMCN  n    8     1    2   4      GN   NC   DRN  VSS}
-  {ccii_z  XMSP  p    39.4  1    4   9.85   E4   PD1  VDD  VDD}
-  {ccii_z  XMSPC p    39.4  1    4   9.85   GN   PC   E4   VDD}
+  {ccii_z  XMSP  p    38    1    4   9.5    E4   PD1  VDD  VDD}
+  {ccii_z  XMSPC p    38    1    4   9.5    GN   PC   E4   VDD}
   {ccii_z  XMSN2 n    5     1    1   5      PD1  NB   VSS  VSS}
   {ccii_z  XMPD  p    36    1    4   9      E3   PD1  VDD  VDD}
   {ccii_z  XMPDC p    36    1    4   9      PD1  PC   E3   VDD}

@@ -565,7 +565,14 @@ design/texor.spice; "extracted" means ccii_yx and ccii_z from layout/core.tcl.
     sink device at the point with 100 uA pushed into VOUT), because VOUT at
     that point moves with the offset. Over 30 samples the offset reads
     6.04 mV rms at tt (5.74 before) and 6.51 mV at ff_3v6_85 (6.75), from
-    `--samples 30`; the offset_rms row (8 mV) holds.
+    `--samples 30`; the offset_rms row (8 mV) holds. Trimmed again after
+    the power cut in ccii_yx (note 41), which lowered the X stage's
+    quiescent current from 85 to 70 uA, so the 1.6 uA now overcorrected:
+    -0.63 mV at tt and -1.34 mV at ss_3v0_85. XMSP and XMSPC at 38 um
+    (0.9 uA more at tt, operating point on the schematic) give 0.04 mV at tt,
+    -0.44 at ss_3v0_m40, -0.57 at ss_3v0_85, 0.51 at ff_3v6_m40 and 0.62 at
+    ff_3v6_85 (`signoff sim signoff/texor.toml offset --samples 0`, five
+    corners, drawn cells, 2026-12-25).
 43. **The n Z mirror's spread at ss_3v0_m40, sigma 0.0288 against 0.02**
     (zmirror bench, `signoff sim signoff/texor.toml zmirror --corner
     tt_3v3_27,ss_3v0_m40,ff_3v6_85 --samples 30`, 2026-12-25). alpha_n's
