@@ -8,7 +8,7 @@ T {outbuf: translinear class-AB follower, Z -> OUT (Texor architecture, sections
 Plain diamond follower: MLP lifts Z by a Vsg to A, MLN drops it by a Vgs to B; MON and MOP follow A and B to OUT.
 Loops: Vsg(MLP) + Vgs(MON) and Vgs(MLN) + Vsg(MOP) between Z and OUT set the output quiescent current by the ratio 7.5 on both sides.
 Quiescent at the operating point of the whole amplifier (tt_3v3_27 / ss_3v0_m40, op, fingers as drawn): output 440 / 198 uA, level shifters 56 + 67 / 32 + 27 uA.
-nf: the fingers as drawn (layout/outbuf.tcl), about 10 um each. The kit's model reads a finger's width, and one finger of the whole W put MLN (20 um)
+nf: the fingers as drawn (layout/outbuf.tcl), 10 um each, except MLP's 10.7 um (107 um in 10 fingers), MIA's 11 um and the sink pair's 12.5 um. The kit's model reads a finger's width, and one finger of the whole W put MLN (20 um)
 and MON (150 um) at unlike thresholds: the schematic ran 13 % below the drawn cell's output current (388 against 440 uA at tt, op).} -160 -680 0 0 0.35 0.35 {}
 C {iopin.sym} -160 -420 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -160 420 0 1 {name=p2 lab=VSS}
