@@ -67,13 +67,18 @@ seq-params:
 	cp $(MODEL_OUT)/spec/model/ss_3v0_m40/texor.params tests/cases/seq_model.params
 
 # seq-params-check: regenerates the parameters as seq-params does, into the
-# build folder only, and fails when the committed copy differs from them
+# build folder only, and fails when the committed copy differs from them.
+# SEQ_PARAMS names parameters already extracted at ss_3v0_m40 instead: make test
+# passes those of its own sign-off run (the model bench), which empties its folder
+# first, so the model is not run twice.
+SEQ_PARAMS ?=
+SEQ_FRESH   = $(if $(SEQ_PARAMS),$(SEQ_PARAMS),$(MODEL_OUT)/spec/model/ss_3v0_m40/texor.params)
 seq-params-check:
-	$(MAKE) model CORNER=ss_3v0_m40
-	@if cmp -s $(MODEL_OUT)/spec/model/ss_3v0_m40/texor.params tests/cases/seq_model.params; then \
-	  echo "seq-params-check: tests/cases/seq_model.params matches the design"; \
+	$(if $(SEQ_PARAMS),@test -f $(SEQ_PARAMS) || { echo "seq-params-check: $(SEQ_PARAMS) is missing"; exit 1; },$(MAKE) model CORNER=ss_3v0_m40)
+	@if cmp -s $(SEQ_FRESH) tests/cases/seq_model.params; then \
+	  echo "seq-params-check: tests/cases/seq_model.params matches the design ($(SEQ_FRESH))"; \
 	else \
-	  diff $(MODEL_OUT)/spec/model/ss_3v0_m40/texor.params tests/cases/seq_model.params | head -20; \
+	  diff $(SEQ_FRESH) tests/cases/seq_model.params | head -20; \
 	  echo "seq-params-check: tests/cases/seq_model.params is stale: the model extracted from the design now differs; run make seq-params and commit it"; \
 	  exit 1; \
 	fi
@@ -88,7 +93,7 @@ test: core-layout
 	s1=0; s2=0; s3=0; \
 	signoff run signoff/core.toml || s1=$$?; \
 	signoff run signoff/texor.toml || s2=$$?; \
-	$(MAKE) seq-params-check || s3=$$?; \
+	$(MAKE) seq-params-check SEQ_PARAMS=build/signoff/texor/spec/model/ss_3v0_m40/texor.params || s3=$$?; \
 	cat signoff/pending; \
 	[ $$s1 -eq 0 ] && [ $$s2 -eq 0 ] && [ $$s3 -eq 0 ]
 
