@@ -3,17 +3,18 @@ Texor design review table
 
 The one review table of the project: every finding of the Texor design review
 (R1 to R11 on the plan, R12 to R17 on the first cut, R18 to R20 on the
-built specification) and of the second review
+built specification, R27 to R29 on the four drawn cells over mismatch) and
+of the second review
 of the plan (case 1), each with its failing case, severity, fix (or the reason
 for none), the bench, row or run that tests it, and where it stands. The
-review gave severities for R12 to R20; for R1 to R11 the column gives the
-project's own reading.
+review gave severities for R12 to R20 and R27 to R29; for R1 to R11 the
+column gives the project's own reading.
 
-Figures: R1, R16, R18, R19 and R20 on the present design, ccii_yx, ccii_z,
-outbuf and fbnet extracted from layout/*.tcl and bias as its schematic
-(`signoff sim` of each row's bench at the five corners and over 30 mismatch
-samples where the row asks, and `signoff run signoff/texor.toml`,
-2026-12-25). The other rows keep the figures of their runs before outbuf and
+Figures: R1, R3, R5, R7, R11, R12, R15, R16, R18 to R20 and R27 to R29 on the present
+design, ccii_yx, ccii_z, outbuf and fbnet extracted from layout/*.tcl and
+bias as its schematic (`signoff run signoff/texor.toml` at the five corners
+and over the mismatch samples each row asks, 2026-12-25, after the power cut
+and the offset trim). The other rows keep the figures of their runs before outbuf and
 fbnet were drawn (`make corners` on 2026-12-25, then with ccii_yx and ccii_z
 extracted and the other cells as schematics); their rows were run again in
 the sign-off and are met, but these cells were not rewritten. Crossings from
@@ -34,7 +35,7 @@ the sign-off and are met, but these cells were not rewritten. Crossings from
      - serious (the project's reading: locked rows fail at ss_3v0_m40)
      - every n device of the translinear loops and the like pair in an isolated p-well, body at its source; p devices in their own n-wells
      - rows bw_gain2, thd, overshoot at every corner; own row swing_margin (swing bench)
-     - fixed for the followers (bw2 76 to 161 MHz, THD -49.4 dBc at worst); swing_margin met at the fourth attempt: 53.4 mV at ss_3v0_m40, 101.7 mV at ss_3v0_85 (design notes 26, 37)
+     - fixed for the followers (bw2 87 to 184 MHz, THD -49.5 dBc at worst); swing_margin met at the fourth attempt: 51.5 mV at ss_3v0_m40, 113.3 mV at ss_3v0_85 (design notes 26, 37)
    * - R2
      - No drain headroom between the X devices and the Z-mirror inputs
      - serious (the project's reading)
@@ -45,8 +46,8 @@ the sign-off and are met, but these cells were not rewritten. Crossings from
      - Systematic offset of the unlike-device follower
      - minor (the project's reading)
      - like pair in the shunt loop (DC gain >= 40 dB), cascoded mirror; XM3T nulls the unlike term at tt (design note 18)
-     - offset bench nominal and 30-sample rows; own rows shunt_loop_gain2/4 (zx bench)
-     - met: nominal offset -0.54 to 1.17 mV, rms 4.8 to 6.0 mV (mean square <= 35.7 against 64); loop DC gain 42.1 to 49.2 dB
+     - offset bench nominal and 30-sample rows, own row offset_systematic (nominal, 1.5 mV at every corner, R28); own rows shunt_loop_gain2/4 (zx bench)
+     - met: nominal offset -0.57 to 0.62 mV after the trim of R28 (1.75 to 3.43 mV before it), rms 4.8 to 5.9 mV over 30 samples (mean square 23.1 to 35.0 against 64); loop DC gain 42.2 to 49.8 dB
    * - R4
      - The shunt-loop budget (60 deg with ideal drains, |Zx| <= 120 ohm at 100 MHz, <= 150 nH) could not all be met
      - serious (the project's reading)
@@ -58,7 +59,7 @@ the sign-off and are met, but these cells were not rewritten. Crossings from
      - serious (the project's reading)
      - outbuf redrawn: wider outputs, weak-inversion sink from its own diode (design note 24)
      - step rows overshoot and overshoot_gain4; own row outbuf_rout (zx bench)
-     - met: overshoot at most 0.09 % (+2) and 3.1 % (+4); Rout 61 to 146 ohm
+     - met: overshoot at most 0.80 % (+2) and 6.3 % (+4); Rout 68 to 145 ohm
    * - R6
      - Gain switch off at ss cold, a capacitor on X in +2, a kick on each edge
      - serious (the project's reading)
@@ -93,14 +94,14 @@ the sign-off and are met, but these cells were not rewritten. Crossings from
      - The Z-mirror current-gain budget did not fit the headroom
      - minor (the project's reading)
      - FVF sensors with cascoded copies; equal current densities (design note 5)
-     - zmirror bench, own rows zmirror_alpha_p/n_spread (30 samples at tt); core row core_alpha_p/n_spread
-     - met at tt (sigma 0.013, 0.011); alpha falls to 0.79 (p) and 0.85 (n) at ss_3v0_m40, where the sensors' shunt devices near triode; the offset row holds there
+     - zmirror bench, own rows zmirror_alpha_p/n_spread (30 samples at tt_3v3_27, and since R28 at ss_3v0_m40 and ff_3v6_85); core row core_alpha_p/n_spread
+     - met at tt_3v3_27 (sigma 0.015 p, 0.018 n) and ff_3v6_85 (0.014, 0.017); p met at ss_3v0_m40 (0.017); n open at ss_3v0_m40, 0.0265 against 0.02, with three attempts (design note 43, signoff/pending); the offset row holds there (4.8 mV rms)
    * - R12
      - The shunt loop oscillates with layout-size capacitance (review's cases: X 100 fF, DRP/DRN 50 fF; wells as capacitors)
      - serious
      - tail MIM XCT (0.46 pF) takes the mirror's pole out of the loop, MIM XCC (27 fF) on G, level shifters 1.25x, Cz 1.07 pF (design notes 15 to 19)
      - stress bench (twice the estimated capacitance at X, DRP, DRN), own rows stress_overshoot2/4, stress_x_settled2/4, on the extracted core; crossing rows in signoff/crossings.toml
-     - met: stress overshoot at most 2.8 %, X within 0.0002 mV late; first cut with estimates: 11.2 % at ff_3v6_m40 (note 15)
+     - met: stress overshoot at most 7.7 % (+4 at ff_3v6_85, after the power cut of R27), X within 0.0002 mV late; first cut with estimates: 11.2 % at ff_3v6_m40 (note 15)
    * - R13
      - The schematics carry no wire loads and no well junctions
      - serious
@@ -118,13 +119,13 @@ the sign-off and are met, but these cells were not rewritten. Crossings from
      - serious
      - the shuntpm bench: Blackman's formula at X inside the whole amplifier, the real sensors at DRP and DRN
      - own rows shunt_pm_amp2/4 (45 deg, every corner)
-     - met: 52.1 to 58.7 deg (+2), 57.4 to 64.4 deg (+4); first cut with estimates 14.8 to 19.0 deg (note 15)
+     - met: 46.2 to 48.4 deg (+2), 46.2 to 49.1 deg (+4) after the power cut of R27 (52.1 to 64.4 deg on the first extracted core); first cut with estimates 14.8 to 19.0 deg (note 15)
    * - R16
      - Nodes float in power-down: DRP, DRN, D1, T, PD1
      - minor
      - shown harmless: runs that start powered down with the five nodes at each rail
      - own rows pdown_nodes_high/low, wakeup_nodes_high/low (pdown and wake benches)
-     - met: powered down at most 0.012 uA; wake-up 27 to 77 ns nominal, 68.0 to 84.9 ns (high) and 56.7 to 73.8 ns (low) over 30 samples at ss_3v0_m40
+     - met: powered down at most 0.012 uA; wake-up 28.3 to 74.3 ns nominal, 66.8 to 84.6 ns (high) and 55.9 to 72.6 ns (low) over 30 samples at ss_3v0_m40
    * - R17
      - The schematics cannot be read as circuits
      - minor
@@ -136,25 +137,37 @@ the sign-off and are met, but these cells were not rewritten. Crossings from
      - serious
      - bias lines fast at wake-up: the core at the lines' current on L = 2.2 um with a K = 16 pair, the cascode lines parked on their conducting side and settling through resistor-free diodes (design note 33); every line's settling printed; the sequencer's count from the slowest sample, N = 6
      - own rows wakeup_mc, wakeup_z_high_mc, wakeup_z_low_mc, wakeup_nodes_high_mc, wakeup_nodes_low_mc, bias_lines_mc (wake bench), ready_after_wake_mc, ready_latency_mc (ready bench), each over 30 samples at ss_3v0_m40
-     - met: wake-up 59.2 to 76.0 ns, the node rows up to 106.1 ns, bias lines 47.3 to 53.5 ns against the 60 ns budget; READY margin 68.9 to 80.1 ns, latest READY 160.45 ns at every sample (signoff run)
+     - met: wake-up 58.5 to 75.1 ns, the node rows up to 105.6 ns, bias lines 46.6 to 51.7 ns against the 60 ns budget; READY margin 52.8 to 75.9 ns (the off-mid-rail cases of R29 included), latest READY 160.45 ns at every sample (signoff run)
    * - R19
      - Power holds only at the nominal sample: 3.29 to 4.36 mW over 30 samples at tt
      - serious
      - 95 % of the spread was the bias core's (regression of each device's current, design note 34): the core's K = 16 pair lowers its threshold sensitivity; the nominal toward the plan: NB line at 0.8, ccii_z's sensor bias 17 uA, outbuf's sink at L = 1 um (a flat copy ratio), Cz for the damping that the cuts took (note 37)
      - own row power_mc (power bench, 30 samples at tt)
-     - met: 3.11 to 3.95 mW, 3.55 mW nominal (target 3.4 mW)
+     - met: 2.92 to 3.73 mW over 30 samples, 3.34 mW nominal after R27 (3.11 to 3.95 mW and 3.55 mW before it)
    * - R20
      - The extraction gives the isolated p-wells half the kit's junction capacitance; the stress row covered X, DRP and DRN only
      - minor
      - the stress bench adds the kit's value less the extraction's at ccii_yx's B (6.7 fF) and T (45.3 fF) and outbuf's B (7.8 fF) and OUT (16 fF)
      - own rows stress_overshoot2/4, stress_x_settled2/4
-     - met: overshoot at most 0.4 % (+2) and 4.0 % (+4)
+     - met: overshoot at most 1.2 % (+2) and 7.7 % (+4, ff_3v6_85, after the power cut of R27)
+   * - R27
+     - Power goes over the row at 3 sigma: 3.108 to 4.041 mW over 300 samples at tt, mean + 3 sigma 4.08 mW
+     - serious
+     - nominal cut to 3.34 mW in ccii_yx: level shifters XMIA 52 -> 42 um, tail XMT 40 -> 36 um, B sink 30 -> 24 um (design note 41); outbuf's output current could give nothing (Rout 144.5 ohm against 150), nor the bias lines (60 ns budget)
+     - own row power_3sigma (power bench, 100 samples at tt, statistic 3sigma, 4 mW) beside power_mc
+     - met: 2.87 to 3.73 mW over 100 samples, mean 3.358, sigma 0.184 mW, mean + 3 sigma 3.909 mW; the cut cost margin in the shunt loop (46.2 deg against 45) and in +4's stress overshoot (7.7 % against 10)
+   * - R28
+     - The systematic offset is twice its budget: 1.75 to 3.43 mV nominal against 1.5 mV, and R3 read as met
+     - moderate
+     - ccii_z's n sensor bias copy (XMSP, XMSPC) at 38 um against 36 um, so the n sensor's extra current makes up the n Z copy's lower alpha (design note 42); the Z-mirror spread rows at ss_3v0_m40 and ff_3v6_85 too
+     - own row offset_systematic (offset bench, nominal sample, +-1.5 mV, five corners); zmirror_alpha_p/n_spread at three corners
+     - met for the offset: -0.57 to 0.62 mV; alpha_n's spread open at ss_3v0_m40 (0.0265 against 0.02, see R11)
    * - R29
      - Wake-up with the input off mid-rail is half as long again; the READY rows never saw it
      - moderate
      - none needed in the circuit: the wake bench's runs with VINP at VREF +- 0.1 V, and READY's cases i to l from a full power-down at both offsets and both clock phases, so that margin_ns covers them; the sequencer's N = 6 kept
      - own rows wakeup_vin_high/low (five corners), wakeup_vin_high/low_mc (30 samples at ss_3v0_m40); ready_after_wake_mc
-     - met: 27.8 to 64.6 ns and 30.4 to 76.4 ns over the corners, 55.9 to 76.1 ns and 70.5 to 86.8 ns over the samples; READY margin 58.24 to 74.87 ns over the samples (design notes 38, 39)
+     - met: 27.1 to 63.6 ns (+0.1 V) and 30.0 to 75.9 ns (-0.1 V) over the corners, 55.3 to 75.1 ns and 69.4 to 92.4 ns over the samples; READY margin 52.8 to 75.9 ns over the samples, 64.3 ns at least over the corners (design notes 38, 39)
    * - Second review, case 1
      - Z floats in power-down
      - serious

@@ -29,7 +29,7 @@ close $h
 if {$n != 8} { error "plots: $n harmonics read from the THD deck, 8 expected" }
 
 set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
-set note "$corner, extracted core, $date"
+set note "$corner, four cells extracted, $date"
 set gp [open |[list gnuplot] w]
 puts $gp "set terminal pngcairo size 640,400 font 'Sans,10' noenhanced
 set grid
