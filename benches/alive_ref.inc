@@ -13,13 +13,13 @@
 * Design value: idd_ratio times the copies' current, plus the load current
 * (VOUT - VREF)/5 kohm, which a class-AB output draws from VDD when it sources
 * and no longer draws when it sinks (+-37 uA at VINP = VREF +- 0.1 V). Ratio:
-* supply current over the copies' at tt_3v3_27, input at VREF. Supply current
-* against this value (`signoff sim` of the wake and ready benches with
-* signoff/texor.toml and signoff/crossings.toml, 2026-12-25): -5.3 to +3.8 % at
-* the five corners, -8.6 to +6.0 % at the four crossings, -15.4 to +11.2 % over
-* 30 mismatch samples at ss_3v0_m40 (sigma 5.7 %). The guard's +-25 % (the
-* specification's) holds the corner tracking and three sigma of mismatch, 22 %
-* at the worst corner.
+* supply current over the copies' at tt_3v3_27, input at VREF; it follows the
+* design's currents (8.24 before the power cut of design note 41). Supply
+* current against this value (`signoff sim` of the wake and ready benches with
+* signoff/texor.toml and signoff/crossings.toml, 2026-12-25): -5.0 to +3.6 % at
+* the five corners, -8.3 to +6.1 % at the four crossings, -16.4 to +13.1 % over
+* 30 mismatch samples at ss_3v0_m40 (sigma 5.9 %). The guard's +-25 % (the
+* specification's) holds the corner tracking and three sigma of mismatch.
 *
 * A bias core that never started carries no current on NB: below 10 uA (70 to
 * 225 uA at the five corners) the node reads 0, and the guard withholds the
@@ -40,6 +40,6 @@ XRN8  rnd rnbuf 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=1 W=4 nf=1 ad=1.16 as=1.16 pd
 XRN9  rnd rnbuf 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * design supply current, amperes as volts
-.param idd_ratio = 8.24
+.param idd_ratio = 7.76
 Bidd_design idd_design 0 V = 'i(VRN) > 10u ? idd_ratio*i(VRN) + (V(vout) - V(vref))/5k : 0'
 Ridd_design idd_design 0 1g

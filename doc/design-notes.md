@@ -441,6 +441,11 @@ design/texor.spice; "extracted" means ccii_yx and ccii_z from layout/core.tcl.
     -14.8 to +12.6 % over the offset row's 150 samples; every run alive. With
     the planted fault no_injector the copies carry no current and the wake
     bench prints no figure at any of the five corners, so spec:wakeup fails.
+    The ratio follows the design: after the power cut of note 41 it read the
+    main run at -20.8 to +5.4 % over the 30 samples at ss_3v0_m40 (sign-off
+    run), so it was set again from tt, 8.24 -> 7.76: -5.0 to +3.6 % at the
+    five corners, -8.3 to +6.1 % at the crossings, -16.4 to +13.1 % over the
+    30 samples (sigma 5.9 %; `signoff sim`, 2026-12-25).
 39. **The sign-off took 47 to 57 minutes, and the first faster wake bench read
     the off-mid-rail wake-ups up to 16 ns long.** Cause of the time: the wake
     bench held the solver at 0.5 ns through 14 us of transients, most of it
