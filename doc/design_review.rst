@@ -69,7 +69,7 @@ the sign-off and are met, but these cells were not rewritten. Crossings from
    * - R7
      - A dead amplifier reads as perfect
      - serious (the project's reading)
-     - alive guard in wake, ramp, offset and ready (supply current within 25 % of the design value and a 10 mV step); the design value is measured in the same run, 8.24 times the current of ten copies of the NB diode plus the load current (benches/alive_ref.inc)
+     - alive guard in wake, ramp, offset and ready (supply current within 25 % of the design value and a 10 mV step); the design value is measured in the same run, 7.76 times the current of ten copies of the NB diode plus the load current (benches/alive_ref.inc)
      - planted fault no_injector (caught by spec:wakeup)
      - met; the guard holds at the five corners, the four crossings and off-corner supplies (design note 38)
    * - R8

@@ -33,7 +33,8 @@ extracted, the others schematics); the table below is
 | outbuf Rout, ohm (zx) | <= 150 | 119.7 | 70.7 | 93.3 | 92.3 |
 | Z mirror alpha p / n (zmirror) | | 0.847 / 0.875 | 0.972 / 0.958 | 0.939 / 0.924 | 0.955 / 0.923 |
 | least headroom, mV (swing) | >= 50 | 34.6 | -15.2 | -44.8 | 127.9 |
-| least headroom, mV (swing), present design (note below) | >= 50 | 120.5 | 30.3 | 25.3 | 185.6 |
+| least headroom, mV (swing), after the fourth headroom attempt (note below) | >= 50 | 120.5 | 30.3 | 25.3 | 185.6 |
+| least headroom, mV (swing), present design (note below) | >= 50 | 134.1 | 52.4 | 23.0 | 212.5 |
 | GAIN4 edge settling, ns (gainsw) | <= 100 | 7.9 | 7.3 | 7.2 | 6.8 |
 | bias lines NB / NC settled, ns (bias) | | 66 / 103 | 78 / 104 | 62 / 90 | 90 / 127 |
 | enabled supply, mA (power) | | 0.687 | 1.866 | 1.027 | 1.213 |
@@ -59,21 +60,26 @@ What the crossings showed:
   four crossings, 2026-12-25, the only bench run again here) the row is met at
   every locked corner and misses at two crossings: 30.3 mV at ff_3v0_85
   (ccii_yx at X = VREF - 0.15 V) and 25.3 mV at ss_3v0_m40_rclow (outbuf's
-  sink at VOUT = VREF - 0.25 V). The crossings are outside CI and carry no
-  swing row; the other rows of this table were not run again.
+  sink at VOUT = VREF - 0.25 V). After the power cut in ccii_yx and the
+  offset trim in ccii_z (design notes 41 and 42; the same command,
+  2026-12-25) it is met at ff_3v0_85 (52.4 mV) and misses at
+  ss_3v0_m40_rclow only, 23.0 mV, in outbuf's sink at VOUT = VREF - 0.25 V.
+  The crossings are outside CI and carry no swing row; the other rows of
+  this table were not run again.
 
 The start-up, offset and READY benches were run at the four crossings once
 their alive guard took its design current from the same run (design note 38;
 `signoff sim signoff/crossings.toml wake offset ramp ready --samples 0`,
-2026-12-25). Every run was alive, with its supply current -8.6 to +6.0 % from
-the design value, and every figure is within its row:
+2026-12-25, on the present design). Every run was alive, with its supply
+current -8.3 to +6.1 % from the design value, and every figure is within its
+row:
 
 | crossing | wake-up (ns) | VINP +0.1 / -0.1 V (ns) | Z, nodes held (ns) | READY margin (ns) | offset (mV) |
 |---|---|---|---|---|---|
-| ss_3v6_m40 | 42.1 | 39.5 / 45.7 | 41.2 to 44.4 | 90.88 | 1.19 |
-| ff_3v0_85 | 39.0 | 37.8 / 40.1 | 38.4 to 39.6 | 82.57 | 2.08 |
-| ss_3v0_m40_rclow | 49.4 | 48.8 / 57.3 | 41.2 to 56.3 | 84.28 | 0.36 |
-| ff_3v6_85_rchigh | 34.6 | 33.7 / 35.1 | 34.2 to 35.1 | 84.35 | 3.35 |
+| ss_3v6_m40 | 41.7 | 38.8 / 45.2 | 40.6 to 44.5 | 91.35 | 0.10 |
+| ff_3v0_85 | 38.2 | 37.0 / 39.1 | 37.5 to 39.1 | 83.07 | -0.30 |
+| ss_3v0_m40_rclow | 48.5 | 48.2 / 57.0 | 40.1 to 55.5 | 84.77 | -0.75 |
+| ff_3v6_85_rchigh | 34.3 | 33.7 / 34.9 | 34.0 to 34.5 | 84.96 | 1.07 |
 
 The supply ramp settled before its end (settle_ns 0) and READY came at most
 160.45 ns after PD fell at every crossing.
