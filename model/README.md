@@ -115,8 +115,8 @@ tr_bw2_mhz, tr_bw4_mhz.
   largest start-up excursion until the bias is within 1 %, then settles to
   4 mV in loop_ns. Where VOUT settles before NB (ff_3v6_85: 64.5 ns against
   78.5 ns) the model's wake-up is the bias time, the later one. The supply
-  current rises first order without the transistors' start-up peak (2.9 mA at
-  tt), so energy per burst from the model misses that charge.
+  current rises first order without the transistors' start-up peak (1.96 mA at
+  tt on the present design), so energy per burst from the model misses that charge.
 - Powered-down current is the leakage at the powered-down operating point
   (0.0002 to 0.006 uA); the pdown bench's figure, 45 us after PD rises, is of
   the same order.
