@@ -15,7 +15,7 @@ CORNER  ?= tt_3v3_27,ss_3v0_m40,ss_3v0_85,ff_3v6_m40,ff_3v6_85
 comma       := ,
 ONE_CORNER   = $(if $(filter command line environment,$(origin CORNER)),$(CORNER),tt_3v3_27)
 FIRST_CORNER = $(firstword $(subst $(comma), ,$(ONE_CORNER)))
-BENCHES := ac step thd wake ramp pdown power offset swing zx gainsw zmirror bias shuntpm stress
+BENCHES := ac step thd wake ramp pdown power offset swing zx gainsw zmirror bias shuntpm stress overdrive
 SIM      = signoff sim $(CONFIG) -j $(shell nproc)
 
 .PHONY: typ corners model burst seq-params seq-params-check netlist test core core-layout layout-png plots plot-tools crossings

@@ -28,6 +28,8 @@ set rows {
     pdown  idd_ua         "supply current powered down (uA)"
     power  p_mw           "power enabled (mW)"
     offset vos_mv         "offset, input-referred, nominal (mV)"
+    overdrive od_pos_ns   "overdrive recovery +4, clipped high (ns)"
+    overdrive od_neg_ns   "overdrive recovery +4, clipped low (ns)"
     wake   nb_ns          "wake: NB within 1 % (ns)"
     wake   pb_ns          "wake: PB within 1 % (ns)"
     wake   x_ns           "wake: X within 2 mV (ns)"

@@ -35,55 +35,62 @@ with its estimated wire loads (doc/estimates.md), the inter-cell routes of
 the floorplan in design/texor.spice. Runs, 2026-12-25: `signoff run
 signoff/texor.toml` (`make test`) for every row below, the offset from its
 30-sample mismatch run at each corner. Limits are the Texor specification's,
-section 3 (stretch limits in brackets).
+section 3 (stretch limits in brackets); "own" marks the project's own rows.
 
 | figure | limit | tt_3v3_27 | ss_3v0_m40 | ss_3v0_85 | ff_3v6_m40 | ff_3v6_85 |
 |---|---|---|---|---|---|---|
-| -3 dB bandwidth, gain +2 (MHz) | >= 60 | 108.1 | 90.0 | 76.2 | 161.0 | 142.7 |
-| -3 dB bandwidth, gain +4 (MHz) | | 123.2 | 98.6 | 88.3 | 175.9 | 160.3 |
-| bandwidth ratio +4/+2 | >= 0.7 (0.85) | 1.140 | 1.095 | 1.158 | 1.093 | 1.123 |
-| gain +2 / +4 at 100 kHz | | 1.992 / 4.007 | 1.994 / 4.009 | 1.990 / 3.976 | 1.993 / 4.032 | 1.988 / 3.994 |
-| step overshoot +2 / +4 (%) | < 10 | 0.01 / 0.98 | 0.37 / 3.91 | 0.00 / 0.91 | 0.12 / 1.73 | 0.01 / 2.00 |
-| THD, 10 MHz, 0.4 Vpp, +2 (dBc) | <= -40 (-46) | -62.3 | -49.4 | -58.3 | -65.8 | -68.7 |
-| wake-up, PD to VOUT within 4 mV (ns) | <= 200 | 39.5 | 66.1 | 52.8 | 29.6 | 29.8 |
+| -3 dB bandwidth, gain +2 (MHz) | >= 60 | 125.2 | 100.8 | 87.2 | 184.4 | 166.5 |
+| -3 dB bandwidth, gain +4 (MHz) | | 130.2 | 101.4 | 95.2 | 181.6 | 168.7 |
+| bandwidth ratio +4/+2 | >= 0.7 (0.85) | 1.040 | 1.006 | 1.091 | 0.985 | 1.013 |
+| gain +2 / +4 at 100 kHz | | 1.993 / 4.009 | 1.995 / 4.010 | 1.992 / 3.979 | 1.994 / 4.034 | 1.990 / 3.998 |
+| step overshoot +2 / +4 (%) | < 10 | 0.14 / 4.02 | 0.80 / 5.45 | 0.01 / 2.63 | 0.37 / 4.21 | 0.12 / 6.27 |
+| THD, 10 MHz, 0.4 Vpp, +2 (dBc) | <= -40 (-46) | -63.0 | -49.5 | -59.2 | -66.4 | -70.1 |
+| wake-up, PD to VOUT within 4 mV (ns) | <= 200 | 38.7 | 65.0 | 51.8 | 29.0 | 29.4 |
+| wake-up, VINP at VREF + 0.1 / - 0.1 V (ns) | own, <= 200 | 37.1 / 40.4 | 63.6 / 75.9 | 49.7 / 53.5 | 27.1 / 30.6 | 28.4 / 30.0 |
 | supply-ramp start-up (ns) | <= 200 | 0 | 0 | 0 | 0 | 0 |
-| supply current enabled (mA) | | 1.077 | 0.553 | 1.021 | 1.098 | 1.911 |
+| supply current enabled (mA) | | 1.013 | 0.522 | 0.962 | 1.034 | 1.795 |
 | supply current powered down (nA) | <= 2000 | 2.8 | 2.1 | 5.0 | 2.2 | 11.9 |
-| power enabled (mW) | <= 4 at tt | 3.55 | 1.66 | 3.06 | 3.95 | 6.88 |
-| offset rms, 30 mismatch samples (mV) | <= 8 | 5.74 | 4.96 | 5.55 | 5.92 | 6.75 |
-| model bw +2 against the transistors (%) | <= 15 | 3.56 | 6.21 | 6.40 | 6.40 | 4.06 |
-| READY margin after the longest wake-up (ns) | >= 0 | 84.1 | 77.3 | 63.8 | 101.8 | 90.9 |
-| READY after PD falls, latest (ns) | <= 300 | 160.5 | 160.5 | 160.5 | 160.5 | 160.5 |
-| swing headroom, least device (mV) | own, >= 50 | 179.4 | 53.4 | 101.7 | 152.1 | 139.3 |
-| shunt-loop margin in the amplifier +2 / +4 (deg) | own, >= 45 | 47.7 / 48.6 | 48.6 / 49.8 | 48.7 / 50.1 | 46.6 / 47.2 | 46.7 / 47.5 |
+| power enabled (mW) | <= 4 at tt | 3.34 | 1.57 | 2.89 | 3.72 | 6.46 |
+| offset, nominal sample (mV) | own, +-1.5 | 0.04 | -0.44 | -0.57 | 0.51 | 0.62 |
+| offset rms, 30 mismatch samples (mV) | <= 8 | 5.40 | 4.80 | 5.37 | 5.50 | 5.91 |
+| model bw +2 against the transistors (%) | <= 15 | 3.55 | 9.03 | 10.72 | 3.68 | 2.67 |
+| READY margin after the longest wake-up (ns) | >= 0 | 84.70 | 68.69 | 64.33 | 102.17 | 91.37 |
+| READY after PD falls, latest (ns) | <= 300 | 160.45 | 160.45 | 160.45 | 160.45 | 160.45 |
+| swing headroom, least device (mV) | own, >= 50 | 201.9 | 51.5 | 113.3 | 169.7 | 117.4 |
+| shunt-loop margin in the amplifier +2 / +4 (deg) | own, >= 45 | 47.3 / 47.6 | 48.4 / 48.4 | 48.4 / 49.1 | 46.2 / 46.2 | 46.3 / 46.7 |
 
-Over mismatch (the kit's mismatch models, 30 fixed seeds; design review R18,
-R19; `signoff run signoff/texor.toml`, 2026-12-25), every sample holds:
+Over mismatch (the kit's mismatch models, fixed seeds; design review R18,
+R19, R27, R29; `signoff run signoff/texor.toml`, 2026-12-25), every sample
+holds, and the power holds at its mean plus three sigma over 100 samples:
 
-| figure, 30 samples | corner | limit | range | sigma |
+| figure | corner | limit | range | sigma |
 |---|---|---|---|---|
-| wake-up, PD to VOUT within 4 mV (ns) | ss_3v0_m40 | <= 200 (target 120) | 59.2 to 76.0 | 3.75 |
-| wake-up, slowest node row: Z held at VDD (ns) | ss_3v0_m40 | <= 200 | 75.6 to 106.1 | 6.76 |
-| last bias line within 1 % (ns) | ss_3v0_m40 | own, <= 60 | 47.3 to 53.5 | 1.42 |
-| power enabled (mW) | tt_3v3_27 | <= 4 | 3.11 to 3.95 | 0.208 |
-| READY margin after the longest wake-up (ns) | ss_3v0_m40 | >= 0 | 68.9 to 80.1 | 2.43 |
-| READY after PD falls, latest (ns) | ss_3v0_m40 | <= 300 | 160.45 at every sample | 0 |
+| wake-up, PD to VOUT within 4 mV, 30 samples (ns) | ss_3v0_m40 | <= 200 (target 120) | 58.5 to 75.1 | 3.61 |
+| wake-up, VINP at VREF - 0.1 V, 30 samples (ns) | ss_3v0_m40 | own, <= 200 | 69.4 to 92.4 | 4.87 |
+| wake-up, slowest node row: Z held at VDD, 30 samples (ns) | ss_3v0_m40 | own, <= 200 | 74.9 to 105.6 | 6.60 |
+| last bias line within 1 %, 30 samples (ns) | ss_3v0_m40 | own, <= 60 | 46.6 to 51.7 | 1.24 |
+| power enabled, 30 samples (mW) | tt_3v3_27 | <= 4 | 2.92 to 3.73 | 0.196 |
+| power enabled, 100 samples (mW) | tt_3v3_27 | own, mean + 3 sigma <= 4 | 2.87 to 3.73, mean + 3 sigma 3.91 | 0.184 |
+| READY margin after the longest wake-up, 30 samples (ns) | ss_3v0_m40 | >= 0 | 52.8 to 75.9 | 4.90 |
+| READY after PD falls, latest, 30 samples (ns) | ss_3v0_m40 | <= 300 | 160.45 at every sample | 0 |
 
-Before this work the same runs gave wake-up 138 to 274 ns and power 3.29 to
-4.36 mW (design review R18, R19). The sequencer counts N = 6 clocks: the
-slowest wake-up sample plus one clock (rtl/seq.sv).
+The nominal power was cut from 3.55 to 3.34 mW in ccii_yx's level shifters,
+tail and B sink (design note 41): over 300 samples the power had reached
+4.04 mW (design review R27). The systematic offset, 1.75 to 3.43 mV before,
+was trimmed in ccii_z's n sensor bias (design note 42). The sequencer counts
+N = 6 clocks: the slowest wake-up sample plus one clock (rtl/seq.sv).
 
 The sequencer (rtl/seq.sv): its self-checking bench around the model finds 0
 failures and 0 unknown outputs after reset; through the kit's stock OpenROAD
 flow (sky130hd, 50 MHz, 5 % derate) it routes with 0 violations and worst
 slacks of 14.21 / 0.67 ns (setup / hold, slow) and 15.40 / 0.21 ns (fast). Energy per
-burst on the model (`make burst`, doc/burst.md) was measured on the design
-before this work and not rerun.
+burst on the model (`make burst`, doc/burst.md, 2026-12-25): 32.0 nJ at
+tt_3v3_27 for a mean burst of 9.04 us, 0.46 nJ of it in the wake-up.
 
 The drawn cells (`make core`, signoff/core.toml, SIGNOFF PASS on
 2026-12-25): zero DRC errors (KLayout and Magic), LVS match, C extraction
-and one row on each block alone; ccii_yx 50.4 x 128.3 um, ccii_z 40.3 x
-87.7 um, outbuf 61.2 x 105.9 um, fbnet 283.6 x 56.0 um. Five planted faults
+and one row on each block alone; ccii_yx 50.4 x 127.3 um, ccii_z 40.3 x
+88.2 um, outbuf 61.2 x 105.9 um, fbnet 283.6 x 56.0 um. Five planted faults
 (doc/faults.md), each caught: the start-up injector removed (the wake row's
 alive guard), fbnet's Rg2 one unit too long in schematic and layout
 (bw_ratio), the like pair's drains crossed in the layout (LVS of ccii_yx), a
@@ -94,20 +101,22 @@ sequencer's count one short (its bench).
 
 Open, in signoff/pending with their figures: the zx bench's ideal-drain
 margin and |Zx| budgets, which stability overrules (Texor architecture,
-section 3). Not built yet (later work): the bias cell's layout, the whole
+section 3), and the n-side Z mirror's spread at ss_3v0_m40 (sigma 0.0265
+against 0.02, three attempts in design note 43). Not built yet (later work): the bias cell's layout, the whole
 macro's top layout and LEF, the standby mode and gain +8.
 
 ## Use
 
-    make typ        # every bench at tt_3v3_27, one table (about 30 s on 8 cores)
-    make test       # both sign-off runs (core.toml, texor.toml), the model parameters' check, the pending list (about 35 min)
-    make core       # draw the four cells and sign them off alone (about 30 s)
+    make typ        # every bench at tt_3v3_27, one table (94 s on 8 cores)
+    make test       # both sign-off runs (core.toml, texor.toml), the model parameters' check, the pending list (about 15 min)
+    make core       # draw the four cells and sign them off alone (22 s)
 
 Also `make corners` (all five corners, or `CORNER=name`, plus the 30-sample
-offset run; about 4 min), `make model [CORNER=name]` (the model against the
-transistors at one corner, about 80 s), `make burst [CORNER=name]` (energy
-per burst on the model, about 6 min), `make plots` (the datasheet's curves,
-needs gnuplot), `make seq-params` (the sequencer bench's model parameters),
+offset run; 4.4 min), `make model [CORNER=name]` (the model against the
+transistors at one corner, 110 s), `make burst [CORNER=name]` (energy per
+burst on the model, 5.5 min), `make plots` (the datasheet's curves; it
+installs Debian's gnuplot-nox when gnuplot is missing; 50 s), `make
+seq-params` (the sequencer bench's model parameters),
 `make netlist` (regenerates design/CELL/CELL.spice from the xschem
 schematics), `make layout-png` (the layout picture) and `make crossings` (the
 crossing corners, run once outside CI).
@@ -116,7 +125,7 @@ Tools this project needs, all on the machine: `signoff` (the project's sign-off
 command), ngspice 45, Magic (the layout), Netgen and KLayout (through signoff),
 Icarus Verilog 13 (the model, the sequencer's bench, ngspice's d_cosim),
 OpenROAD, Yosys and the OpenROAD flow scripts in $FLOW_HOME (the sequencer's
-flow), xschem (for `make netlist`), gnuplot (for `make plots`), tclsh, make,
+flow), xschem (for `make netlist`), gnuplot (for `make plots`, installed by it), tclsh, make,
 and the SKY130 kit under $PDK_ROOT. **Only a last line `SIGNOFF PASS` from
 `signoff run` is signed off.** Today `signoff run signoff/core.toml` ends
 `SIGNOFF PASS`; `signoff run signoff/texor.toml` ends `SIGNOFF OPEN`:
@@ -135,10 +144,11 @@ everything that fails is on signoff/pending with its figure and reason.
   Their output goes to build/layout/ and is never committed.
 - `benches/` plain ngspice decks: the specification's rows (ac, step, thd, wake,
   ramp, pdown, power, offset), the design review's (swing with its post script,
-  zx, gainsw, zmirror, bias, shuntpm, stress) and the drawn blocks' own
-  (core_zx, core_alpha, outbuf_blk, fbnet_blk); `alive_ref.inc` gives the
-  alive guard its design supply current, measured in the same run from a copy
-  of the bias cell's NB diode. Command benches (Tcl): `ready.tcl` (transistors
+  zx, gainsw, zmirror, bias, shuntpm, stress), the datasheet's overdrive
+  recovery (overdrive) and the drawn blocks' own (core_zx, core_alpha,
+  outbuf_blk, fbnet_blk); `alive_ref.inc` gives the alive guard its design
+  supply current, measured in the same run from ten copies of the bias
+  cell's NB diode. Command benches (Tcl): `ready.tcl` (transistors
   and the sequencer through d_cosim), `seq.tcl` (the sequencer's bench in
   Icarus).
 - `model/` the real-number model `texor.sv`, its parameter extraction and

@@ -13,24 +13,27 @@ Limits are the Texor specification's, section 3.
 
 Texor buffers the signal-strength and monitor path of a burst-mode PON
 receiver into a sampling ADC. It is powered only around each burst: PD = 1
-turns every stage off (a few nA), and PD = 0 wakes it within 66 ns at the
-slowest corner (76 ns at the slowest of 30 mismatch samples). The input
-conveyor's X-terminal resistance is lowered by shunt feedback around a
-translinear class-AB Y-to-X follower (1 to 2 ohm at low frequency), so the
-bandwidth at gain +4 stays within 1.09 to 1.16 of the bandwidth at gain +2.
+turns every stage off (a few nA), and PD = 0 wakes it within 65 ns at the
+slowest corner with the input at mid-rail (76 ns with it 0.1 V below, 92 ns
+at the slowest of 30 mismatch samples). The input conveyor's X-terminal
+resistance is lowered by shunt feedback around a translinear class-AB
+Y-to-X follower (1 to 2 ohm at low frequency), so the bandwidth at gain +4
+stays within 0.99 to 1.09 of the bandwidth at gain +2.
 A small SystemVerilog sequencer counts 50 MHz clocks after PD falls and
 raises READY once the output has settled.
 
 Main figures over the five corners (section 4):
 
-- -3 dB bandwidth at gain +2: 76 to 161 MHz (at least 60 MHz);
-- bandwidth at +4 over bandwidth at +2: 1.09 to 1.16 (at least 0.7);
-- THD at 10 MHz, 0.4 Vpp out: -49.4 dBc or better (at most -40 dBc);
-- power enabled: 3.55 mW at tt_3v3_27, 3.11 to 3.95 mW over 30 mismatch
-  samples (at most 4 mW);
+- -3 dB bandwidth at gain +2: 87 to 184 MHz (at least 60 MHz);
+- bandwidth at +4 over bandwidth at +2: 0.99 to 1.09 (at least 0.7);
+- THD at 10 MHz, 0.4 Vpp out: -49.5 dBc or better (at most -40 dBc);
+- power enabled: 3.34 mW at tt_3v3_27; over 100 mismatch samples 2.87 to
+  3.73 mW, mean + 3 sigma 3.91 mW (at most 4 mW);
+- input offset, nominal: within 0.62 mV at every corner; 5.9 mV rms or less
+  over 30 mismatch samples (at most 8 mV);
 - powered down: 12 nA or less (at most 2 uA);
-- wake-up to 4 mV: 30 to 66 ns (at most 200 ns); READY 140 to 160 ns after
-  PD falls.
+- wake-up to 4 mV: 29 to 65 ns with the input at mid-rail, 30 to 76 ns with
+  it 0.1 V off (at most 200 ns); READY 140 to 160 ns after PD falls.
 
 Block diagram (Texor architecture, section 1):
 
@@ -105,26 +108,41 @@ brackets.
 
 | figure | limit | tt_3v3_27 | ss_3v0_m40 | ss_3v0_85 | ff_3v6_m40 | ff_3v6_85 |
 |---|---|---|---|---|---|---|
-| gain at 100 kHz, GAIN4 = 0 | | 1.992 | 1.994 | 1.990 | 1.993 | 1.988 |
-| gain at 100 kHz, GAIN4 = 1 | | 4.007 | 4.009 | 3.976 | 4.032 | 3.994 |
-| -3 dB bandwidth, gain +2 (MHz) | >= 60 | 108.1 | 90.0 | 76.2 | 161.0 | 142.7 |
-| -3 dB bandwidth, gain +4 (MHz) | | 123.2 | 98.6 | 88.3 | 175.9 | 160.3 |
-| bandwidth ratio +4/+2 | >= 0.7 (0.85) | 1.140 | 1.095 | 1.158 | 1.093 | 1.123 |
-| step overshoot, 100 mV in, gain +2 (%) | < 10 | 0.01 | 0.37 | 0.00 | 0.12 | 0.01 |
-| step overshoot, gain +4 (%) | | 0.98 | 3.91 | 0.91 | 1.73 | 2.00 |
-| THD, 10 MHz, 0.4 Vpp out, gain +2 (dBc) | <= -40 (-46) | -62.3 | -49.4 | -58.3 | -65.8 | -68.7 |
-| input offset, nominal, (VOUT - VREF)/gain (mV) | | 1.75 | 0.42 | 1.26 | 1.98 | 3.43 |
-| input offset rms, 30 mismatch samples, systematic included (mV) | <= 8 | 5.74 | 4.96 | 5.55 | 5.92 | 6.75 |
-| supply current enabled, VINP at VREF (mA) | | 1.077 | 0.553 | 1.021 | 1.098 | 1.911 |
-| power enabled (mW) | <= 4 at tt | 3.55 | 1.66 | 3.06 | 3.95 | 6.88 |
-| GAIN4 edge while enabled: settling to 4 mV (ns) | | 9.2 | 11.4 | 12.0 | 23.3 | 25.7 |
-| swing headroom, least Vds - Vdsat, VOUT at VREF +- 0.25 V (mV) | own, >= 50 | 179.4 | 53.4 | 101.7 | 152.1 | 139.3 |
+| gain at 100 kHz, GAIN4 = 0 | | 1.993 | 1.995 | 1.992 | 1.994 | 1.990 |
+| gain at 100 kHz, GAIN4 = 1 | | 4.009 | 4.010 | 3.979 | 4.034 | 3.998 |
+| -3 dB bandwidth, gain +2 (MHz) | >= 60 | 125.2 | 100.8 | 87.2 | 184.4 | 166.5 |
+| -3 dB bandwidth, gain +4 (MHz) | | 130.2 | 101.4 | 95.2 | 181.6 | 168.7 |
+| bandwidth ratio +4/+2 | >= 0.7 (0.85) | 1.040 | 1.006 | 1.091 | 0.985 | 1.013 |
+| step overshoot, 100 mV in, gain +2 (%) | < 10 | 0.14 | 0.80 | 0.01 | 0.37 | 0.12 |
+| step overshoot, gain +4 (%) | own, < 10 | 4.02 | 5.45 | 2.63 | 4.21 | 6.27 |
+| THD, 10 MHz, 0.4 Vpp out, gain +2 (dBc) | <= -40 (-46) | -63.0 | -49.5 | -59.2 | -66.4 | -70.1 |
+| input offset, nominal, (VOUT - VREF)/gain (mV) | own, +-1.5 | 0.04 | -0.44 | -0.57 | 0.51 | 0.62 |
+| input offset rms, 30 mismatch samples, systematic included (mV) | <= 8 | 5.40 | 4.80 | 5.37 | 5.50 | 5.91 |
+| supply current enabled, VINP at VREF (mA) | | 1.013 | 0.522 | 0.962 | 1.034 | 1.795 |
+| power enabled (mW) | <= 4 at tt | 3.34 | 1.57 | 2.89 | 3.72 | 6.46 |
+| GAIN4 edge while enabled: settling to 4 mV (ns) | own, <= 100 | 9.2 | 11.4 | 11.8 | 23.3 | 25.6 |
+| swing headroom, least Vds - Vdsat, VOUT at VREF +- 0.25 V (mV) | own, >= 50 | 201.9 | 51.5 | 113.3 | 169.7 | 117.4 |
+| output noise, 100 kHz to 100 MHz, gain +2 (uV rms) | | 318 | 273 | 348 | 274 | 355 |
+| output noise density at 1 MHz / 10 MHz (nV/sqrt(Hz)) | | 61 / 36 | 48 / 31 | 65 / 41 | 57 / 31 | 73 / 40 |
+| overdrive recovery at gain +4, output clipped high (ns) | | 53.7 | 96.8 | 61.7 | 44.2 | 30.7 |
+| overdrive recovery at gain +4, output clipped low (ns) | | 17.1 | 36.1 | 20.1 | 16.8 | 10.7 |
 
 The power row is judged at tt_3v3_27 only; the other corners' power is given
 for the chip's budget (ff_3v6_85 draws 1.8 times the typical current: the
-constant-gm bias rises with mobility and supply). The output noise estimate
-of the earlier design (322 uV rms from 100 kHz to 100 MHz at tt, ngspice's
-.noise, doc/plots/noise.sp) was not run again on the present cells.
+constant-gm bias rises with mobility and supply). The nominal offset is the
+offset bench's sample without mismatch; its own row holds it within 1.5 mV
+at every corner (design review R28). The noise is ngspice's .noise estimate
+(doc/plots/noise.sp, run R5), the 50 ohm source's noise included; gain +4 is
+not given, because the kit gives its fully-on switch negative thermal noise.
+
+Overdrive recovery (benches/overdrive.sp, run R6) is the time from the input's
+return until VOUT enters and stays within 4 mV of its final value, after the
+input held VOUT in its limit for 200 ns (an input of VREF +- 0.5 V asks for
+2 V at the output; it clips at +526 to +993 mV and -381 to -942 mV from
+VREF) and then came back to VREF +- 0.05 V. The output clipped high recovers
+later than the wake-up at every corner: outbuf's B node, the gate of its p
+output device, follows Z to the rail and comes back on the sink current alone
+(design note 44).
 
 ## 5. Power-down and wake-up
 
@@ -135,45 +153,61 @@ start-up times at every corner, from the same runs as section 4.
 | figure | limit | tt_3v3_27 | ss_3v0_m40 | ss_3v0_85 | ff_3v6_m40 | ff_3v6_85 |
 |---|---|---|---|---|---|---|
 | supply current, PD = 1 (nA) | <= 2000 | 2.8 | 2.1 | 5.0 | 2.2 | 11.9 |
-| wake-up: PD falls to VOUT within 4 mV (ns) | <= 200 | 39.5 | 66.1 | 52.8 | 29.6 | 29.8 |
-| wake-up with Z held at VDD in power-down (ns) | <= 200 | 39.6 | 90.1 | 59.3 | 29.6 | 29.9 |
-| of it, the last bias line within 1 % (ns) | own, 60 | 46.3 | 49.3 | 56.6 | 35.5 | 42.1 |
+| wake-up: PD falls to VOUT within 4 mV (ns) | <= 200 | 38.7 | 65.0 | 51.8 | 29.0 | 29.4 |
+| wake-up with VINP at VREF + 0.1 V (ns) | own, <= 200 | 37.1 | 63.6 | 49.7 | 27.1 | 28.4 |
+| wake-up with VINP at VREF - 0.1 V (ns) | own, <= 200 | 40.4 | 75.9 | 53.5 | 30.6 | 30.0 |
+| wake-up with Z held at VDD in power-down (ns) | own, <= 200 | 38.8 | 89.3 | 58.6 | 29.0 | 29.4 |
+| of it, the last bias line within 1 % (ns) | own, 60 | 45.9 | 48.6 | 56.0 | 35.2 | 42.0 |
 | supply-ramp start-up, PD = 0, 10 us ramp (ns after its end) | <= 200 | 0 | 0 | 0 | 0 | 0 |
 
 The supply-ramp figure is 0 because the amplifier is already settled when the
-ramp ends. Every start-up figure above is printed only when the same run
-proves the amplifier alive: its supply current within 25 % of the design
-value and a 10 mV input step giving 20 mV +- 5 % at VOUT (design review, R7).
+ramp ends. With the input 0.1 V below mid-rail the output first kicks up,
+then Z and VOUT swing down to the output's sink limit before settling, so
+that wake-up is the longest of the three (design review R29). Every
+start-up figure above is printed only when the same run proves the
+amplifier alive: its supply current within 25 % of the design value and a
+10 mV input step giving 20 mV +- 5 % at VOUT (design review, R7). The
+design value is measured in the same run, from copies of the bias cell's NB
+diode (benches/alive_ref.inc), so the benches run at any supply,
+temperature and process in the ranges of section 3.
 
 The ready bench (section 6) measures the wake-up, the later of VOUT within
 4 mV and supply current within 2 %, after each of its cases (run R1):
 
 | wake-up after (ns) | tt_3v3_27 | ss_3v0_m40 | ss_3v0_85 | ff_3v6_m40 | ff_3v6_85 |
 |---|---|---|---|---|---|
-| a full power-down (1 us) | 43.1 | 62.3 | 53.4 | 33.1 | 37.5 |
-| a 5 ns PD pulse | 56.8 | 63.6 | 77.1 | 39.0 | 49.9 |
-| a 15 ns PD pulse | 46.7 | 53.9 | 67.2 | 31.8 | 39.8 |
-| a 25 ns PD pulse | 41.2 | 48.6 | 57.5 | 32.0 | 35.7 |
+| a full power-down (1 us) | 42.6 | 61.0 | 52.7 | 32.7 | 37.1 |
+| a full power-down, VINP at VREF + 0.1 V | 42.2 | 61.1 | 52.2 | 32.6 | 37.1 |
+| a full power-down, VINP at VREF - 0.1 V | 42.5 | 72.2 | 53.5 | 32.2 | 37.4 |
+| a 5 ns PD pulse | 56.2 | 62.9 | 76.5 | 38.7 | 49.5 |
+| a 15 ns PD pulse | 46.0 | 52.9 | 66.5 | 31.4 | 39.4 |
+| a 25 ns PD pulse | 40.7 | 46.9 | 56.8 | 31.7 | 35.3 |
 
 ### Over mismatch
 
 A figure that mismatch moves holds only if it holds at every one of the
 kit's 30 fixed-seed mismatch samples at its tightest corner (design review
-R18, R19; run R1):
+R18, R19, R29); power holds at its mean plus three sigma over 100 samples
+(R27). Run R1:
 
-| figure, 30 samples | corner | limit | range | sigma |
+| figure | corner | limit | range | sigma |
 |---|---|---|---|---|
-| wake-up, PD to VOUT within 4 mV (ns) | ss_3v0_m40 | <= 200 (target 120) | 59.2 to 76.0 | 3.75 |
-| wake-up, Z held at VDD in power-down (ns) | ss_3v0_m40 | <= 200 | 75.6 to 106.1 | 6.76 |
-| the last bias line within 1 % (ns) | ss_3v0_m40 | own, <= 60 | 47.3 to 53.5 | 1.42 |
-| power enabled (mW) | tt_3v3_27 | <= 4 | 3.11 to 3.95 | 0.208 |
-| READY margin after the longest wake-up (ns) | ss_3v0_m40 | >= 0 | 68.9 to 80.1 | 2.43 |
-| READY after PD falls, latest (ns) | ss_3v0_m40 | <= 300 | 160.45 at every sample | 0 |
+| wake-up, PD to VOUT within 4 mV, 30 samples (ns) | ss_3v0_m40 | <= 200 (target 120) | 58.5 to 75.1 | 3.61 |
+| wake-up, VINP at VREF + 0.1 V, 30 samples (ns) | ss_3v0_m40 | own, <= 200 | 55.3 to 75.1 | 4.35 |
+| wake-up, VINP at VREF - 0.1 V, 30 samples (ns) | ss_3v0_m40 | own, <= 200 | 69.4 to 92.4 | 4.87 |
+| wake-up, Z held at VDD in power-down, 30 samples (ns) | ss_3v0_m40 | own, <= 200 | 74.9 to 105.6 | 6.60 |
+| the last bias line within 1 %, 30 samples (ns) | ss_3v0_m40 | own, <= 60 | 46.6 to 51.7 | 1.24 |
+| power enabled, 30 samples (mW) | tt_3v3_27 | <= 4 | 2.92 to 3.73 | 0.196 |
+| power enabled, 100 samples (mW) | tt_3v3_27 | mean + 3 sigma <= 4 | 2.87 to 3.73, mean 3.358, mean + 3 sigma 3.909 | 0.184 |
+| READY margin after the longest wake-up, 30 samples (ns) | ss_3v0_m40 | >= 0 | 52.8 to 75.9 | 4.90 |
+| READY after PD falls, latest, 30 samples (ns) | ss_3v0_m40 | <= 300 | 160.45 at every sample | 0 |
 
 ## 6. READY timing
 
 The sequencer counts N = 6 clocks after a two-flop synchroniser (the
-slowest wake-up sample at ss_3v0_m40, 106.1 ns, plus one clock); pd or not
+slowest wake-up sample at ss_3v0_m40 plus one clock: 106.1 ns when N was
+chosen, 105.6 ns on the present design, and 92.4 ns with the input off
+mid-rail); pd or not
 rst_n presets the synchroniser and clears the count and READY at once, and
 release is synchronous (design review, R10). READY therefore rises N+1 to
 N+2 clocks after PD falls, 140 to 160 ns at 50 MHz, whatever the pulse. The
@@ -185,13 +219,16 @@ Icarus, in one transient per corner (run R1).
 |---|---|---|---|---|---|---|
 | READY after PD falls, earliest (ns) | | 140.85 | 140.85 | 140.85 | 140.85 | 140.85 |
 | READY after PD falls, latest (ns) | <= 300 | 160.45 | 160.45 | 160.45 | 160.45 | 160.45 |
-| READY after rst_n's release, PD low (ns) | | 150.10 | 150.10 | 150.10 | 150.10 | 150.10 |
-| margin: earliest READY less the longest wake-up (ns) | >= 0 | 84.1 | 77.3 | 63.8 | 101.8 | 90.9 |
+| READY after rst_n's release, PD low (ns) | | 150.15 | 150.15 | 150.15 | 150.15 | 150.15 |
+| margin: earliest READY less the longest wake-up (ns) | >= 0 | 84.70 | 68.69 | 64.33 | 102.17 | 91.37 |
 
 The cases tried at each corner are PD falling 0.2 ns after and 0.2 ns before
-a rising clock edge from a full power-down, PD pulses of 5, 15 and 25 ns from
-the enabled state falling at both phases, and a supply ramp with rst_n
-released at its end. READY is 0 while PD is high and after reset, never
+a rising clock edge from a full power-down, with VINP at VREF and at VREF +-
+0.1 V, PD pulses of 5, 15 and 25 ns from the enabled state falling at both
+phases, and a supply ramp with rst_n released at its end. The clock runs
+from 100 ns before each release to 500 ns after it; outside those windows
+PD or rst_n holds the sequencer cleared, or READY is up and the count has
+stopped. READY is 0 while PD is high and after reset, never
 unknown; the sequencer's own bench in Icarus (22 phases, the pulses, reset in
 the middle of a count) found 0 failures and 0 unknown outputs (run R1).
 
@@ -209,23 +246,21 @@ The sequencer through the kit's stock OpenROAD flow (sky130hd, 20 ns clock,
 
 ## 7. Burst operation
 
-Energy per burst is a model figure, measured on the design before the
-present bias, power and layout changes and not run again (its wake-up and
-power are lower now): `make burst` plays a seeded train of 20
+Energy per burst is a model figure: `make burst` plays a seeded train of 20
 bursts (1 to 20 us long, mean 9.04 us; gaps of 2 to 40 us) on the real-number
 model with the sequencer, PD falling 300 ns before each burst, a 10 MHz,
 0.4 Vpp output signal during it (doc/burst.md, run R4).
 
 | figure | tt_3v3_27 | ss_3v0_m40 | ff_3v6_85 |
 |---|---|---|---|
-| energy per burst, mean (nJ) | 36.6 | 17.4 | 72.2 |
-| of it, wake-up, PD falling to READY (nJ) | 0.76 | 0.33 | 1.54 |
-| power while enabled, with the signal (mW) | 3.93 | 1.88 | 7.76 |
-| average power, PD low 28.3 % of the time (uW) | 1107 | 527 | 2186 |
+| energy per burst, mean (nJ) | 32.0 | 15.3 | 61.3 |
+| of it, wake-up, PD falling to READY (nJ) | 0.46 | 0.21 | 0.89 |
+| power while enabled, with the signal (mW) | 3.44 | 1.65 | 6.57 |
+| average power, PD low 28.3 % of the time (uW) | 970 | 464 | 1855 |
 
-The model's wake-up part reads 16 % low against the transistors at tt (its
-supply current misses the 2.9 mA start-up peak): 0.4 % of the energy per
-burst.
+The model's wake-up part reads about 4 % low against the transistors at tt
+(its supply current misses the 1.96 mA start-up peak): under 0.1 % of the
+energy per burst.
 
 ## 8. The real-number model
 
@@ -236,17 +271,16 @@ run R1:
 
 | figure | limit | tt_3v3_27 | ss_3v0_m40 | ss_3v0_85 | ff_3v6_m40 | ff_3v6_85 |
 |---|---|---|---|---|---|---|
-| model bw, gain +2 (MHz) | | 104.2 | 84.4 | 71.4 | 150.7 | 136.9 |
-| transistors' bw, gain +2 (MHz) | | 108.1 | 90.0 | 76.2 | 161.0 | 142.7 |
-| difference (%) | <= 15 | 3.56 | 6.21 | 6.40 | 6.40 | 4.06 |
-| model bw, gain +4 (MHz) | | 121.6 | 93.0 | 84.2 | 176.3 | 163.1 |
+| model bw, gain +2 (MHz) | | 120.7 | 91.7 | 77.9 | 177.6 | 162.1 |
+| transistors' bw, gain +2 (MHz) | | 125.2 | 100.8 | 87.2 | 184.4 | 166.5 |
+| difference (%) | <= 15 | 3.55 | 9.03 | 10.72 | 3.68 | 2.67 |
+| model bw, gain +4 (MHz) | | 129.1 | 93.8 | 88.8 | 186.0 | 175.3 |
 
 ## 9. Typical curves
 
-The curves are at tt_3v3_27 on the design before the present bias, power
-and layout changes (ccii_yx and ccii_z extracted, the other cells as
-schematics), drawn by doc/plots/plots.tcl (`make plots`, run R5); they were
-not drawn again (gnuplot is not on this machine).
+The curves are at tt_3v3_27 on the present design (ccii_yx, ccii_z, outbuf
+and fbnet extracted, bias as its schematic), drawn by doc/plots/plots.tcl
+(`make plots`, run R5).
 
 AC response at gain +2 and +4:
 
@@ -267,7 +301,7 @@ Harmonics at VOUT, 10 MHz, 0.4 Vpp, gain +2:
 ## 10. Layout and limitations
 
 Four cells are drawn, one Magic Tcl script a cell sharing layout/lib.tcl:
-ccii_yx 50.4 x 128.3 um and ccii_z 40.3 x 87.7 um (layout/core.tcl), outbuf
+ccii_yx 50.4 x 127.3 um and ccii_z 40.3 x 88.2 um (layout/core.tcl), outbuf
 61.2 x 105.9 um (layout/outbuf.tcl), fbnet 283.6 x 56.0 um (layout/fbnet.tcl:
 Rf, Rg1 and Rg2 from one res_high_po unit, interdigitated with dummies). Each
 has zero DRC errors in KLayout and Magic and an LVS match (`signoff run
@@ -280,22 +314,29 @@ estimated wire loads (doc/estimates.md).
 Limitations, each an open row of signoff/pending with its figure:
 
 - The X port is inductive above the shunt loop's crossover: |Zx| at 100 MHz
-  is 83 to 242 ohm and its inductance 120 to 332 nH, against the
+  is 99 to 295 ohm and its inductance 143 to 403 nH, against the
   architecture's 120 ohm and 150 nH budgets; the shunt loop's margin measured
-  with ideal drains is 49.5 deg against 60. The loop's margin in the whole
-  amplifier (46.6 to 48.7 deg at +2) and the bandwidth ratio (1.09 to 1.16)
+  with ideal drains is 49.8 deg against 60. The loop's margin in the whole
+  amplifier (46.2 to 48.4 deg at +2) and the bandwidth ratio (0.99 to 1.09)
   are met; the architecture lets stability win over the |Zx| budget.
+- The n-side Z mirror's current gain spreads with sigma 0.0265 over 30
+  mismatch samples at ss_3v0_m40, against the 0.02 budget of design review
+  R11 (0.018 at tt_3v3_27, 0.017 at ff_3v6_85): the n sensor works near
+  triode there, so its gain follows the NC line's level. The offset row it
+  serves holds at that corner (4.8 mV rms).
 - At the crossing corners the swing headroom misses at ss_3v0_m40 with low
-  passives and at ff_3v0_85 (doc/crossings.md; outside CI).
+  passives, 23 mV in outbuf's sink (doc/crossings.md; outside CI).
 
 ## 11. Sources of the figures
 
 | run | command | what it gives | netlist |
 |---|---|---|---|
-| R1 | `signoff run signoff/texor.toml` (`make test`): every bench at the five corners, the rows over 30 mismatch samples, the ready, model, seq and flow benches | sections 1, 4, 5, 6, 8 | ccii_yx, ccii_z, outbuf, fbnet extracted, bias schematic; model; RTL; routed sequencer |
+| R1 | `signoff run signoff/texor.toml` (`make test`): every bench at the five corners, the rows over 30 and 100 mismatch samples, the ready, model, seq and flow benches | sections 1, 4, 5, 6, 8 | ccii_yx, ccii_z, outbuf, fbnet extracted, bias schematic; model; RTL; routed sequencer |
 | R2 | `signoff run signoff/core.toml` | section 10 | the four drawn cells |
-| R4 | `make burst CORNER=C` at three corners, on the earlier design | section 7 | model |
-| R5 | `make plots` and the .noise estimate, on the earlier design | section 9, the noise sentence of section 4 | ccii_yx, ccii_z extracted, others schematic |
+| R3 | `signoff sim signoff/texor.toml power --corner` all five `--samples 0` | supply current and power at the corners other than tt (section 4) | as R1 |
+| R4 | `make burst CORNER=C MODEL_OUT=build/burst/model_C` at three corners | section 7 | model |
+| R5 | `make plots`; `signoff sim signoff/plots.toml plot_noise --corner` all five `--samples 0` | section 9, the noise rows of section 4 | as R1 |
+| R6 | `signoff sim signoff/texor.toml overdrive --corner` all five `--samples 0` | the overdrive rows of section 4 | as R1 |
 
 All on 2026-12-25 with signoff 1.6c, ngspice 45, Icarus 13, OpenROAD 26Q2
 (ORFS in $FLOW_HOME), Magic 8.3, the SKY130 kit under $PDK_ROOT.
