@@ -108,7 +108,7 @@ macro's top layout and LEF, the standby mode and gain +8.
 ## Use
 
     make typ        # every bench at tt_3v3_27, one table (94 s on 8 cores)
-    make test       # both sign-off runs (core.toml, texor.toml), the model parameters' check, the pending list (about 15 min)
+    make test       # both sign-off runs (core.toml, texor.toml), the model parameters' check, the pending list (13 min)
     make core       # draw the four cells and sign them off alone (22 s)
 
 Also `make corners` (all five corners, or `CORNER=name`, plus the 30-sample
@@ -120,6 +120,13 @@ seq-params` (the sequencer bench's model parameters),
 `make netlist` (regenerates design/CELL/CELL.spice from the xschem
 schematics), `make layout-png` (the layout picture) and `make crossings` (the
 crossing corners, run once outside CI).
+
+CI runs `bash .ci/run`, which checks the tools and runs `make test`. The last
+run on a clean clone (commit a74ecc6, an empty HOME, 8 cores, 2026-12-25)
+took 13.0 minutes: 11.3 of them the sign-off of the whole amplifier, where
+the ready and wake benches over their 30 mismatch samples and the offset
+bench's 150 runs take most of the simulation time, 30 s the drawn cells'
+sign-off and the rest drawing the cells and the sequencer's flow.
 
 Tools this project needs, all on the machine: `signoff` (the project's sign-off
 command), ngspice 45, Magic (the layout), Netgen and KLayout (through signoff),
