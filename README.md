@@ -123,10 +123,11 @@ crossing corners, run once outside CI).
 
 CI runs `bash .ci/run`, which checks the tools and runs `make test`. The last
 run on a clean clone (commit a74ecc6, an empty HOME, 8 cores, 2026-12-25)
-took 13.0 minutes: 11.3 of them the sign-off of the whole amplifier, where
-the ready and wake benches over their 30 mismatch samples and the offset
-bench's 150 runs take most of the simulation time, 30 s the drawn cells'
-sign-off and the rest drawing the cells and the sequencer's flow.
+took 13.0 minutes: 12.7 of them the sign-off of the whole amplifier (11.3
+for its rows, among them the sequencer's flow, and 1.4 for its three planted
+faults), where the ready and wake benches over their 30 mismatch samples and
+the offset bench's 150 runs take most of the simulation time, and under a
+minute drawing the cells and signing them off alone.
 
 Tools this project needs, all on the machine: `signoff` (the project's sign-off
 command), ngspice 45, Magic (the layout), Netgen and KLayout (through signoff),
