@@ -122,8 +122,9 @@ schematics), `make layout-png` (the layout picture) and `make crossings` (the
 crossing corners, run once outside CI).
 
 CI runs `bash .ci/run`, which checks the tools and runs `make test`. The last
-run on a clean clone (commit a74ecc6, an empty HOME, 8 cores, 2026-12-25)
-took 13.0 minutes: 12.7 of them the sign-off of the whole amplifier (11.3
+two runs on a clean clone (an empty HOME, 8 cores, 2026-12-25) took 13.0
+minutes at commit a74ecc6 and 13.2 minutes at commit 7071983, with the same
+figures: 12.7 of them the sign-off of the whole amplifier (11.3
 for its rows, among them the sequencer's flow, and 1.4 for its three planted
 faults), where the ready and wake benches over their 30 mismatch samples and
 the offset bench's 150 runs take most of the simulation time, and under a
