@@ -40,7 +40,11 @@
 #  i, j  as b and c with VINP at VREF + 0.1 V (design review R29: off mid-rail
 #     the wake-up is longer); VSRC steps 5 ns into i's power-down
 #  k, l  as b and c with VINP at VREF - 0.1 V; VSRC steps 5 ns into k's
-# Release of b to l: the start of PD's 1 ns fall (t0 of the wake bench).
+#  m  a burst that ends with the output clipped high (design review R30): from
+#     the enabled state, VSRC steps to VREF + 0.5 V, holds 300 ns and returns to
+#     VREF as PD rises (1 ns edges, together); powered down 2 us (the shortest
+#     gap between bursts); PD's fall 0.2 ns before a rising edge
+# Release of b to m: the start of PD's 1 ns fall (t0 of the wake bench).
 #
 # Figures, each from its case's release:
 #  ready_X_ns  READY's rise through 0.9 V on the bridge output
@@ -48,10 +52,10 @@
 #              value and the VDD supply current entering and staying within 2 %
 #              of its final value; finals at the end of the case's enabled
 #              interval; 0 if already inside at the release
-#  margin_ns   (earliest ready_X_ns over a to l) - (largest wake_X_ns over a to
-#              l): the conservative reading of row ready_after_wake (each case's
+#  margin_ns   (earliest ready_X_ns over a to m) - (largest wake_X_ns over a to
+#              m): the conservative reading of row ready_after_wake (each case's
 #              READY and wake-up from that case's own last release)
-#  latest_ns   the latest ready_X_ns over b to l (row ready_latency)
+#  latest_ns   the latest ready_X_ns over b to m (row ready_latency)
 # Alive (specification, "Alive"; review R7): the mean supply current over the
 # last 200 ns of every case's enabled interval within +-25 % of the design value
 # measured over the same 200 ns (benches/alive_ref.inc), and a 10 mV step at
@@ -107,6 +111,9 @@ set PHASE  0.2         ;# PD's mid-fall from the rising clock edge
 set CLKLEAD 100.0      ;# clock before each release: across every PD pulse
 set CLKRUN 500.0       ;# clock after each release: READY by 300 ns, then held
 set VOFF   0.1         ;# VINP - VREF of cases i to l
+set VCLIP  0.5         ;# VINP - VREF before case m's power-down (output clipped high)
+set TCLIP  300.0       ;# its length
+set TGAP   2000.0      ;# case m's power-down: the shortest gap between bursts
 set TIMEOUT 1080       ;# s: ngspice is stopped after 18 min (a hang, not a limit)
 
 # first rising clock crossing at or after t
@@ -116,19 +123,26 @@ proc edge_after {t} {
 }
 
 # cases: name, PD rise start, release (PD fall start or rst_n rise), end of the
-# enabled interval (finals), VINP - VREF; PD's fall crosses 0.9 V (1.8 V levels)
-# 0.5 ns into it
+# enabled interval (finals), VINP - VREF, start of the clip before PD's rise (""
+# if none); PD's fall crosses 0.9 V (1.8 V levels) 0.5 ns into it
 set cases {}
 set rel_a $TRAMP
 set end_a [expr {$rel_a + $TEN}]
-lappend cases [list a {} $rel_a $end_a 0]
+lappend cases [list a {} $rel_a $end_a 0 {}]
 set t $end_a
 foreach {name width sign vin} [list b full 1 0 c full -1 0 d 5 1 0 e 5 -1 0 \
         f 25 1 0 g 25 -1 0 h 15 -1 0 i full 1 $VOFF j full -1 $VOFF \
-        k full 1 -$VOFF l full -1 -$VOFF] {
+        k full 1 -$VOFF l full -1 -$VOFF m clip -1 0] {
+    set clip {}
     if {$width eq "full"} {
         set rise [expr {$t + 10.0}]
         set k [edge_after [expr {$rise + $TPD + 1.0}]]
+        set rel [expr {$k + $sign * $PHASE - 0.5}]
+        set end [expr {$rel + $TEN}]
+    } elseif {$width eq "clip"} {
+        set clip [expr {$t + 10.0}]
+        set rise [expr {$clip + $TCLIP}]
+        set k [edge_after [expr {$rise + $TGAP + 1.0}]]
         set rel [expr {$k + $sign * $PHASE - 0.5}]
         set end [expr {$rel + $TEN}]
     } else {
@@ -137,7 +151,7 @@ foreach {name width sign vin} [list b full 1 0 c full -1 0 d 5 1 0 e 5 -1 0 \
         set rise [expr {$rel - $width}]
         set end [expr {$rel + $TENP}]
     }
-    lappend cases [list $name $rise $rel $end $vin]
+    lappend cases [list $name $rise $rel $end $vin $clip]
     set t $end
 }
 set tstep  [expr {$t + 50.0}]          ;# the alive step at VSRC
@@ -162,11 +176,18 @@ foreach c [lrange $cases 1 end] {
     append pd " [ns $rise] 0 [ns [expr {$rise + 1}]] {vdd} [ns $rel] {vdd} [ns [expr {$rel + 1}]] 0"
     lappend pacer_at $rise $rel
 }
-# VSRC: VINP's offset steps 5 ns into a full power-down, only there
+# VSRC: VINP's offset steps 5 ns into a full power-down, only there; case m's
+# clip steps while enabled and returns with PD's rise
 set src "0 0"
 set vnow 0
 foreach c [lrange $cases 1 end] {
-    lassign $c name rise rel end vin
+    lassign $c name rise rel end vin clip
+    if {$clip ne ""} {
+        append src " [ns $clip] $vnow [ns [expr {$clip + 1}]] $VCLIP"
+        append src " [ns $rise] $VCLIP [ns [expr {$rise + 1}]] $vin"
+        set vnow $vin
+        continue
+    }
     if {$vin == $vnow} continue
     if {$rel - $rise < $TPD} { fail "case $name: VINP may change only in a full power-down" }
     append src " [ns [expr {$rise + 5}]] $vnow [ns [expr {$rise + 6}]] $vin"
