@@ -34,9 +34,11 @@
 #     pulse: the pulse a synchroniser alone would miss, review R10)
 #  f, g  25 ns pulses, as d and e
 #  h  15 ns, its fall 0.2 ns before a rising edge: the width of the longest
-#     wake-up in a sweep of pulses from 5 to 700 ns (ss_3v0_m40, 2026-12-25:
-#     198 ns at 15 ns against 170 ns after a full power-down and 171 and 186
-#     ns at 5 and 25 ns)
+#     wake-up in a sweep of pulses from 5 to 700 ns on an earlier draft
+#     (ss_3v0_m40). On the present design a sweep of that range (VOUT within
+#     4 mV, the wake bench's fixture, `signoff sim` of a development deck,
+#     ss_3v0_m40, 2026-12-25) reads 54.2 to 57.3 ns for pulses of 5 to 100 ns
+#     and 61.4 ns at 400 and 700 ns, as after a full power-down
 #  i, j  as b and c with VINP at VREF + 0.1 V (design review R29: off mid-rail
 #     the wake-up is longer); VSRC steps 5 ns into i's power-down
 #  k, l  as b and c with VINP at VREF - 0.1 V; VSRC steps 5 ns into k's

@@ -16,7 +16,9 @@
 # and list the fingers in the floorplan. Fingers are about 10 um wide; the translinear pairs share
 # their finger: XMLN and XMON 10 um (2 and 15 fingers, ratio 7.5), XMLP 10.7 and XMOP
 # 10 um (10 and 80 fingers). The sink mirror XMBD : XMIB = 1 : 1 (L = 1) is 16 : 16 fingers
-# of 12.5 um. XMIA's 44 um is 4 x 11 at L = 1. The power-down switches are one finger.
+# of 12.5 um. XMIA's 44 um is 4 x 11 at L = 1. The power-down switches are one finger; the park
+# switches of A, B and Z are n and p pairs (XSA + XSAP, XSB + XSBN, XSZ + XSZP), so that
+# they conduct wherever OUT was left; the added halves are L = 4 (reason in the schematic).
 # ---------------------------------------------------------------------------
 set sizes {
   {cell   name  type W    L    nf  wf    d    g    s    b}
@@ -31,6 +33,9 @@ set sizes {
   {outbuf XSN   n    1    0.5  1   1     NS   PD   VSS  VSS}
   {outbuf XSA   n    1    0.5  1   1     A    PD   OUT  VSS}
   {outbuf XSB   p    1    0.5  1   1     B    PDB  OUT  VDD}
+  {outbuf XSAP  p    1    4    1   1     A    PDB  OUT  VDD}
+  {outbuf XSZP  p    1    4    1   1     Z    PDB  OUT  VDD}
+  {outbuf XSBN  n    1    4    1   1     B    PD   OUT  VSS}
 }
 
 # Ports drawn by the device rows, in the order of the schematic's .subckt line. NB is
@@ -59,10 +64,10 @@ set unused(outbuf) {NB}
 # sits over XMLP in row 4. The channel is on the left, facing ccii_z, Z outermost.
 # ---------------------------------------------------------------------------
 set plan(outbuf) {
-  { {psub VSS {d XMBD XMBD XMIB XMIB XMBD XMBD XMIB XMIB XMBD XMBD XMIB XMIB XMBD XMBD XMIB XMIB XMIB XMIB XMBD XMBD XMIB XMIB XMBD XMBD XMIB XMIB XMBD XMBD XMIB XMIB XMBD XMBD d | XSN | XSA | XSZ}} }
+  { {psub VSS {d XMBD XMBD XMIB XMIB XMBD XMBD XMIB XMIB XMBD XMBD XMIB XMIB XMBD XMBD XMIB XMIB XMIB XMIB XMBD XMBD XMIB XMIB XMBD XMBD XMIB XMIB XMBD XMBD XMIB XMIB XMBD XMBD d | XSN | XSA | XSZ | XSBN}} }
   { {dnw B {d XMLN XMLN d}} {dnw OUT {d XMON XMON XMON XMON XMON XMON XMON XMON | XMON XMON XMON XMON XMON XMON XMON d}} }
   { {nwell OUT {d XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP d}} {nwell A {d XMLP XMLP XMLP XMLP XMLP XMLP XMLP XMLP XMLP XMLP d}} }
-  { {nwell OUT {d XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP d}} {nwell VDD {d XMIA XMIA XMIA XMIA d | XSB}} }
+  { {nwell OUT {d XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP d}} {nwell VDD {d XMIA XMIA XMIA XMIA d | XSB | XSAP | XSZP}} }
   { {nwell OUT {d XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP XMOP d}} }
 }
 set side(outbuf) left

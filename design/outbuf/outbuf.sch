@@ -161,12 +161,50 @@ N 580 80 610 80 {lab=VDD}
 C {lab_pin.sym} 610 80 0 1 {name=l12 sig_type=std_logic lab=VDD}
 N 540 80 520 80 {lab=PDB}
 C {lab_pin.sym} 520 80 0 0 {name=l13 sig_type=std_logic lab=PDB}
-T {Power-down (PD = 1): SA, SB and SZ park A, B and Z at OUT, so
-MLP, MLN, MON and MOP sit at Vgs = 0; SN holds NS at VSS and PB
-at VDD turns MIA off: no path from OUT to a rail. SA, SB, SZ, SN
-1/0.5: leakage only, no speed asked of them.} -130 560 0 0 0.2 0.2 {}
+T {Power-down (PD = 1): SA + SAP, SB + SBN and SZ + SZP, each an n and a
+p switch side by side, park A, B and Z at OUT wherever OUT was left: the n
+half conducts with OUT low, the p half with OUT high (an n switch alone, body
+at VSS, stays off with OUT clipped high, and MON then holds OUT up: design
+review R30). MLP, MLN, MON and MOP then sit at Vgs = 0; SN holds NS at VSS and
+PB at VDD turns MIA off: no path from OUT to a rail. SA, SB, SZ, SN 1/0.5:
+leakage only, no speed asked of them.} -130 560 0 0 0.2 0.2 {}
 T {Drawn (layout/outbuf.tcl): the cell's extraction carries its wire,
 well and junction capacitance, so it has no estimates here. The deep
 n-wells under MLN's and MON's isolated p-wells (R1) meet the substrate
 in a junction that Magic extracts as capacitance only: its kit diode
 stands in design/texor.spice (xddn_ob)} 1100 -120 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1180 200 0 0 {name=SAP W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+N 1160 200 1130 200 {lab=PDB}
+C {lab_pin.sym} 1130 200 0 0 {name=l14 sig_type=std_logic lab=PDB}
+N 1200 170 1200 140 {lab=OUT}
+C {lab_pin.sym} 1200 140 0 1 {name=l15 sig_type=std_logic lab=OUT}
+N 1200 230 1200 260 {lab=A}
+C {lab_pin.sym} 1200 260 0 1 {name=l16 sig_type=std_logic lab=A}
+N 1200 200 1230 200 {lab=VDD}
+C {lab_pin.sym} 1230 200 0 1 {name=l17 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1380 200 0 0 {name=SZP W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=pfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+N 1360 200 1330 200 {lab=PDB}
+C {lab_pin.sym} 1330 200 0 0 {name=l18 sig_type=std_logic lab=PDB}
+N 1400 170 1400 140 {lab=OUT}
+C {lab_pin.sym} 1400 140 0 1 {name=l19 sig_type=std_logic lab=OUT}
+N 1400 230 1400 260 {lab=Z}
+C {lab_pin.sym} 1400 260 0 1 {name=l20 sig_type=std_logic lab=Z}
+N 1400 200 1430 200 {lab=VDD}
+C {lab_pin.sym} 1430 200 0 1 {name=l21 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1580 200 0 0 {name=SBN W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_g5v0d10v5 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+N 1560 200 1530 200 {lab=PD}
+C {lab_pin.sym} 1530 200 0 0 {name=l22 sig_type=std_logic lab=PD}
+N 1600 170 1600 140 {lab=B}
+C {lab_pin.sym} 1600 140 0 1 {name=l23 sig_type=std_logic lab=B}
+N 1600 230 1600 260 {lab=OUT}
+C {lab_pin.sym} 1600 260 0 1 {name=l24 sig_type=std_logic lab=OUT}
+N 1600 200 1630 200 {lab=VSS}
+C {lab_pin.sym} 1630 200 0 1 {name=l25 sig_type=std_logic lab=VSS}
+T {SAP, SZP 1/4: the p halves of A's and Z's park switches
+(gate PDB, body VDD); SBN 1/4: the n half of B's (gate PD,
+body VSS). Beside SA, SZ and SB. L = 4: with OUT near VREF,
+SAP and SBN see a Vgs of 2.5 V or so (A and B sit a Vgs from
+OUT), and at L = 0.5 a 15 to 25 ns PD pulse emptied A and B:
+wake-up after it 73 to 77 ns at ss_3v0_m40 against 54 to 56
+at L = 4 (ready bench). Clipped high, L = 4 still turns MON
+off well inside the 2 us gap (pdown bench, runs clip2/clip4).} 1130 320 0 0 0.2 0.2 {}
