@@ -6,15 +6,16 @@ The one review table of the project: every finding of the Texor design review
 built specification, R27 to R29 on the four drawn cells over mismatch) and
 of the second review
 of the plan (case 1), each with its failing case, severity, fix (or the reason
-for none), the bench, row or run that tests it, and where it stands. The
-review gave severities for R12 to R20 and R27 to R29; for R1 to R11 the
-column gives the project's own reading.
+for none), the bench, row or run that tests it, and where it stands. R30, a
+fault of the drawn design found after the fifth review, is numbered on from
+it. The review gave severities for R12 to R20 and R27 to R29; for R1 to R11
+and R30 the column gives the project's own reading.
 
-Figures: R1, R3, R5, R7, R11, R12, R15, R16, R18 to R20 and R27 to R29 on the present
+Figures: R1, R3, R5, R7, R11, R12, R15, R16, R18 to R20, R27 to R30 and case 1 on the present
 design, ccii_yx, ccii_z, outbuf and fbnet extracted from layout/*.tcl and
 bias as its schematic (`signoff run signoff/texor.toml` at the five corners
-and over the mismatch samples each row asks, 2026-12-25, after the power cut
-and the offset trim). The other rows keep the figures of their runs before outbuf and
+and over the mismatch samples each row asks, 2026-12-25, after the power cut,
+the offset trim and the park switches of R30). The other rows keep the figures of their runs before outbuf and
 fbnet were drawn (`make corners` on 2026-12-25, then with ccii_yx and ccii_z
 extracted and the other cells as schematics); their rows were run again in
 the sign-off and are met, but these cells were not rewritten. Crossings from
@@ -35,7 +36,7 @@ the sign-off and are met, but these cells were not rewritten. Crossings from
      - serious (the project's reading: locked rows fail at ss_3v0_m40)
      - every n device of the translinear loops and the like pair in an isolated p-well, body at its source; p devices in their own n-wells
      - rows bw_gain2, thd, overshoot at every corner; own row swing_margin (swing bench)
-     - fixed for the followers (bw2 87 to 184 MHz, THD -49.5 dBc at worst); swing_margin met at the fourth attempt: 51.5 mV at ss_3v0_m40, 113.3 mV at ss_3v0_85 (design notes 26, 37)
+     - fixed for the followers (bw2 87 to 183 MHz, THD -49.5 dBc at worst); swing_margin met at the fourth attempt: 51.5 mV at ss_3v0_m40, 113.3 mV at ss_3v0_85 (design notes 26, 37)
    * - R2
      - No drain headroom between the X devices and the Z-mirror inputs
      - serious (the project's reading)
@@ -47,7 +48,7 @@ the sign-off and are met, but these cells were not rewritten. Crossings from
      - minor (the project's reading)
      - like pair in the shunt loop (DC gain >= 40 dB), cascoded mirror; XM3T nulls the unlike term at tt (design note 18)
      - offset bench nominal and 30-sample rows, own row offset_systematic (nominal, 1.5 mV at every corner, R28); own rows shunt_loop_gain2/4 (zx bench)
-     - met: nominal offset -0.57 to 0.62 mV after the trim of R28 (1.75 to 3.43 mV before it), rms 4.8 to 5.9 mV over 30 samples (mean square 23.1 to 35.0 against 64); loop DC gain 42.2 to 49.8 dB
+     - met: nominal offset -0.57 to 0.62 mV after the trim of R28 (1.75 to 3.43 mV before it), rms 4.8 to 5.9 mV over 30 samples (mean square 23.2 to 35.1 against 64); loop DC gain 42.2 to 49.8 dB
    * - R4
      - The shunt-loop budget (60 deg with ideal drains, |Zx| <= 120 ohm at 100 MHz, <= 150 nH) could not all be met
      - serious (the project's reading)
@@ -59,7 +60,7 @@ the sign-off and are met, but these cells were not rewritten. Crossings from
      - serious (the project's reading)
      - outbuf redrawn: wider outputs, weak-inversion sink from its own diode (design note 24)
      - step rows overshoot and overshoot_gain4; own row outbuf_rout (zx bench)
-     - met: overshoot at most 0.80 % (+2) and 6.3 % (+4); Rout 68 to 145 ohm
+     - met: overshoot at most 0.79 % (+2) and 6.1 % (+4); Rout 68 to 145 ohm
    * - R6
      - Gain switch off at ss cold, a capacitor on X in +2, a kick on each edge
      - serious (the project's reading)
@@ -101,7 +102,7 @@ the sign-off and are met, but these cells were not rewritten. Crossings from
      - serious
      - tail MIM XCT (0.46 pF) takes the mirror's pole out of the loop, MIM XCC (27 fF) on G, level shifters 1.25x, Cz 1.07 pF (design notes 15 to 19)
      - stress bench (twice the estimated capacitance at X, DRP, DRN), own rows stress_overshoot2/4, stress_x_settled2/4, on the extracted core; crossing rows in signoff/crossings.toml
-     - met: stress overshoot at most 7.7 % (+4 at ff_3v6_85, after the power cut of R27), X within 0.0002 mV late; first cut with estimates: 11.2 % at ff_3v6_m40 (note 15)
+     - met: stress overshoot at most 7.6 % (+4 at ff_3v6_85, after the power cut of R27), X within 0.0002 mV late; first cut with estimates: 11.2 % at ff_3v6_m40 (note 15)
    * - R13
      - The schematics carry no wire loads and no well junctions
      - serious
@@ -119,13 +120,13 @@ the sign-off and are met, but these cells were not rewritten. Crossings from
      - serious
      - the shuntpm bench: Blackman's formula at X inside the whole amplifier, the real sensors at DRP and DRN
      - own rows shunt_pm_amp2/4 (45 deg, every corner)
-     - met: 46.2 to 48.4 deg (+2), 46.2 to 49.1 deg (+4) after the power cut of R27 (52.1 to 64.4 deg on the first extracted core); first cut with estimates 14.8 to 19.0 deg (note 15)
+     - met: 46.2 to 48.5 deg (+2), 46.2 to 49.2 deg (+4) after the power cut of R27 (52.1 to 64.4 deg on the first extracted core); first cut with estimates 14.8 to 19.0 deg (note 15)
    * - R16
      - Nodes float in power-down: DRP, DRN, D1, T, PD1
      - minor
      - shown harmless: runs that start powered down with the five nodes at each rail
      - own rows pdown_nodes_high/low, wakeup_nodes_high/low (pdown and wake benches)
-     - met: powered down at most 0.012 uA; wake-up 28.3 to 74.3 ns nominal, 66.8 to 84.6 ns (high) and 55.9 to 72.6 ns (low) over 30 samples at ss_3v0_m40
+     - met: powered down at most 0.012 uA; wake-up 28.4 to 74.5 ns nominal, 68.4 to 82.5 ns (high) and 56.3 to 69.6 ns (low) over 30 samples at ss_3v0_m40
    * - R17
      - The schematics cannot be read as circuits
      - minor
@@ -137,25 +138,25 @@ the sign-off and are met, but these cells were not rewritten. Crossings from
      - serious
      - bias lines fast at wake-up: the core at the lines' current on L = 2.2 um with a K = 16 pair, the cascode lines parked on their conducting side and settling through resistor-free diodes (design note 33); every line's settling printed; the sequencer's count from the slowest sample, N = 6
      - own rows wakeup_mc, wakeup_z_high_mc, wakeup_z_low_mc, wakeup_nodes_high_mc, wakeup_nodes_low_mc, bias_lines_mc (wake bench), ready_after_wake_mc, ready_latency_mc (ready bench), each over 30 samples at ss_3v0_m40
-     - met: wake-up 58.5 to 75.1 ns, the node rows up to 105.6 ns, bias lines 46.6 to 51.7 ns against the 60 ns budget; READY margin 52.8 to 75.9 ns (the off-mid-rail cases of R29 included), latest READY 160.45 ns at every sample (signoff run)
+     - met: wake-up 59.8 to 73.1 ns, the node rows up to 85.1 ns, bias lines 46.8 to 51.6 ns against the 60 ns budget; READY margin 55.3 to 75.0 ns (the off-mid-rail cases of R29 and the clipped burst end of R30 included), latest READY 160.45 ns at every sample (signoff run)
    * - R19
      - Power holds only at the nominal sample: 3.29 to 4.36 mW over 30 samples at tt
      - serious
      - 95 % of the spread was the bias core's (regression of each device's current, design note 34): the core's K = 16 pair lowers its threshold sensitivity; the nominal toward the plan: NB line at 0.8, ccii_z's sensor bias 17 uA, outbuf's sink at L = 1 um (a flat copy ratio), Cz for the damping that the cuts took (note 37)
      - own row power_mc (power bench, 30 samples at tt)
-     - met: 2.92 to 3.73 mW over 30 samples, 3.34 mW nominal after R27 (3.11 to 3.95 mW and 3.55 mW before it)
+     - met: 2.94 to 3.72 mW over 30 samples, 3.34 mW nominal after R27 (3.11 to 3.95 mW and 3.55 mW before it)
    * - R20
      - The extraction gives the isolated p-wells half the kit's junction capacitance; the stress row covered X, DRP and DRN only
      - minor
      - the stress bench adds the kit's value less the extraction's at ccii_yx's B (6.7 fF) and T (45.3 fF) and outbuf's B (7.8 fF) and OUT (16 fF)
      - own rows stress_overshoot2/4, stress_x_settled2/4
-     - met: overshoot at most 1.2 % (+2) and 7.7 % (+4, ff_3v6_85, after the power cut of R27)
+     - met: overshoot at most 1.0 % (+2) and 7.6 % (+4, ff_3v6_85, after the power cut of R27)
    * - R27
      - Power goes over the row at 3 sigma: 3.108 to 4.041 mW over 300 samples at tt, mean + 3 sigma 4.08 mW
      - serious
      - nominal cut to 3.34 mW in ccii_yx: level shifters XMIA 52 -> 42 um, tail XMT 40 -> 36 um, B sink 30 -> 24 um (design note 41); outbuf's output current could give nothing (Rout 144.5 ohm against 150), nor the bias lines (60 ns budget)
      - own row power_3sigma (power bench, 100 samples at tt, statistic 3sigma, 4 mW) beside power_mc
-     - met: 2.87 to 3.73 mW over 100 samples, mean 3.358, sigma 0.184 mW, mean + 3 sigma 3.909 mW; the cut cost margin in the shunt loop (46.2 deg against 45) and in +4's stress overshoot (7.7 % against 10)
+     - met: 2.87 to 3.79 mW over 100 samples, mean 3.348, sigma 0.185 mW, mean + 3 sigma 3.902 mW; the cut cost margin in the shunt loop (46.2 deg against 45) and in +4's stress overshoot (7.6 % against 10)
    * - R28
      - The systematic offset is twice its budget: 1.75 to 3.43 mV nominal against 1.5 mV, and R3 read as met
      - moderate
@@ -167,13 +168,19 @@ the sign-off and are met, but these cells were not rewritten. Crossings from
      - moderate
      - none needed in the circuit: the wake bench's runs with VINP at VREF +- 0.1 V, and READY's cases i to l from a full power-down at both offsets and both clock phases, so that margin_ns covers them; the sequencer's N = 6 kept
      - own rows wakeup_vin_high/low (five corners), wakeup_vin_high/low_mc (30 samples at ss_3v0_m40); ready_after_wake_mc
-     - met: 27.1 to 63.6 ns (+0.1 V) and 30.0 to 75.9 ns (-0.1 V) over the corners, 55.3 to 75.1 ns and 69.4 to 92.4 ns over the samples; READY margin 52.8 to 75.9 ns over the samples, 64.3 ns at least over the corners (design notes 38, 39)
+     - met: 27.3 to 64.4 ns (+0.1 V) and 30.1 to 76.2 ns (-0.1 V) over the corners, 57.1 to 72.7 ns and 69.4 to 90.4 ns over the samples; READY margin 55.3 to 75.0 ns over the samples, 64.3 ns at least over the corners (design notes 38, 39)
+   * - R30
+     - Clipped-high burst end: n park switches stay off, XMON holds VOUT up, 0.2 to 0.6 mA
+     - serious
+     - n and p park switches (design note 45)
+     - own rows pdown_clipped_high2/4; ready case m
+     - met: 0.035 to 0.087 uA
    * - Second review, case 1
      - Z floats in power-down
      - serious
-     - outbuf parks Z at OUT through an n switch while PD = 1
+     - outbuf parks Z at OUT through an n and a p switch while PD = 1
      - own rows pdown_z_high/low, wakeup_z_high/low
-     - met: powered down at most 0.0062 uA; wake-up within 1 ns of the plain wake-up
+     - met: powered down at most 0.010 uA; wake-up 29.2 to 74.3 ns from Z at VDD and 29.2 to 64.8 ns from VSS, against 29.2 to 65.4 ns plain
 
 R4: three recorded attempts (zx bench, all corners, dev configuration, 2026-12-24)
 -------------------------------------------------------------------------------

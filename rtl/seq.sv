@@ -13,10 +13,10 @@
 // signoff/texor.toml wake --corner ss_3v0_m40 --samples 30`, 2026-12-25). One
 // clock on top gives 126.1 ns; the earliest READY, (N+1) clocks, must not come
 // before it: N + 1 = 7 clocks = 140 ns. N stands on the present design: the
-// same row reads 105.6 ns, and with VINP 0.1 V below VREF the slowest sample
-// wakes in 92.4 ns (row wakeup_vin_low_mc; `signoff run signoff/texor.toml`,
-// 2026-12-25), so the ready bench's margin stays 52.8 ns or more over the 30
-// samples with its off-mid-rail cases.
+// same row reads 85.1 ns, and with VINP 0.1 V below VREF the slowest sample
+// wakes in 90.4 ns (row wakeup_vin_low_mc; `signoff run signoff/texor.toml`,
+// 2026-12-25), so the ready bench's margin stays 55.3 ns or more over the 30
+// samples with its off-mid-rail cases and its burst end clipped high.
 `default_nettype none
 `timescale 1ns / 1ps
 

@@ -34,30 +34,32 @@ their drawn layouts (layout/*.tcl, Magic, C only), **bias as its schematic**
 with its estimated wire loads (doc/estimates.md), the inter-cell routes of
 the floorplan in design/texor.spice. Runs, 2026-12-25: `signoff run
 signoff/texor.toml` (`make test`) for every row below, the offset from its
-30-sample mismatch run at each corner. Limits are the Texor specification's,
+30-sample mismatch run at each corner; the supply current and power at the
+corners other than tt from `make corners` (the same benches, nominal sample). Limits are the Texor specification's,
 section 3 (stretch limits in brackets); "own" marks the project's own rows.
 
 | figure | limit | tt_3v3_27 | ss_3v0_m40 | ss_3v0_85 | ff_3v6_m40 | ff_3v6_85 |
 |---|---|---|---|---|---|---|
-| -3 dB bandwidth, gain +2 (MHz) | >= 60 | 125.2 | 100.8 | 87.2 | 184.4 | 166.5 |
-| -3 dB bandwidth, gain +4 (MHz) | | 130.2 | 101.4 | 95.2 | 181.6 | 168.7 |
-| bandwidth ratio +4/+2 | >= 0.7 (0.85) | 1.040 | 1.006 | 1.091 | 0.985 | 1.013 |
+| -3 dB bandwidth, gain +2 (MHz) | >= 60 | 124.2 | 100.2 | 86.6 | 182.8 | 164.9 |
+| -3 dB bandwidth, gain +4 (MHz) | | 129.6 | 101.0 | 94.8 | 180.8 | 167.8 |
+| bandwidth ratio +4/+2 | >= 0.7 (0.85) | 1.044 | 1.009 | 1.094 | 0.989 | 1.017 |
 | gain +2 / +4 at 100 kHz | | 1.993 / 4.009 | 1.995 / 4.010 | 1.992 / 3.979 | 1.994 / 4.034 | 1.990 / 3.998 |
-| step overshoot +2 / +4 (%) | < 10 | 0.14 / 4.02 | 0.80 / 5.45 | 0.01 / 2.63 | 0.37 / 4.21 | 0.12 / 6.27 |
-| THD, 10 MHz, 0.4 Vpp, +2 (dBc) | <= -40 (-46) | -63.0 | -49.5 | -59.2 | -66.4 | -70.1 |
-| wake-up, PD to VOUT within 4 mV (ns) | <= 200 | 38.7 | 65.0 | 51.8 | 29.0 | 29.4 |
-| wake-up, VINP at VREF + 0.1 / - 0.1 V (ns) | own, <= 200 | 37.1 / 40.4 | 63.6 / 75.9 | 49.7 / 53.5 | 27.1 / 30.6 | 28.4 / 30.0 |
+| step overshoot +2 / +4 (%) | < 10 | 0.14 / 3.92 | 0.79 / 5.40 | 0.01 / 2.57 | 0.36 / 4.09 | 0.11 / 6.13 |
+| THD, 10 MHz, 0.4 Vpp, +2 (dBc) | <= -40 (-46) | -63.0 | -49.5 | -59.1 | -66.4 | -70.0 |
+| wake-up, PD to VOUT within 4 mV (ns) | <= 200 | 38.9 | 65.4 | 52.0 | 29.2 | 29.5 |
+| wake-up, VINP at VREF + 0.1 / - 0.1 V (ns) | own, <= 200 | 37.1 / 40.6 | 64.4 / 76.2 | 49.9 / 53.7 | 27.3 / 30.7 | 28.5 / 30.1 |
 | supply-ramp start-up (ns) | <= 200 | 0 | 0 | 0 | 0 | 0 |
 | supply current enabled (mA) | | 1.013 | 0.522 | 0.962 | 1.034 | 1.795 |
-| supply current powered down (nA) | <= 2000 | 2.8 | 2.1 | 5.0 | 2.2 | 11.9 |
+| supply current powered down, worst run, 1.5 to 2 us after PD rises (nA) | <= 2000 | 68.6 | 53.1 | 84.6 | 52.4 | 90.7 |
+| of it, after a burst that clipped the output high, +2 / +4 (nA) | own, <= 2000 | 54.9 / 62.5 | 35.1 / 47.7 | 67.5 / 80.7 | 35.0 / 43.6 | 76.3 / 87.0 |
 | power enabled (mW) | <= 4 at tt | 3.34 | 1.57 | 2.89 | 3.72 | 6.46 |
 | offset, nominal sample (mV) | own, +-1.5 | 0.04 | -0.44 | -0.57 | 0.51 | 0.62 |
-| offset rms, 30 mismatch samples (mV) | <= 8 | 5.40 | 4.80 | 5.37 | 5.50 | 5.91 |
-| model bw +2 against the transistors (%) | <= 15 | 3.55 | 9.03 | 10.72 | 3.68 | 2.67 |
-| READY margin after the longest wake-up (ns) | >= 0 | 84.70 | 68.69 | 64.33 | 102.17 | 91.37 |
+| offset rms, 30 mismatch samples (mV) | <= 8 | 5.41 | 4.82 | 5.38 | 5.51 | 5.93 |
+| model bw +2 against the transistors (%) | <= 15 | 3.56 | 8.74 | 10.63 | 3.82 | 2.75 |
+| READY margin after the longest wake-up (ns) | >= 0 | 84.69 | 68.26 | 64.33 | 102.14 | 91.39 |
 | READY after PD falls, latest (ns) | <= 300 | 160.45 | 160.45 | 160.45 | 160.45 | 160.45 |
 | swing headroom, least device (mV) | own, >= 50 | 201.9 | 51.5 | 113.3 | 169.7 | 117.4 |
-| shunt-loop margin in the amplifier +2 / +4 (deg) | own, >= 45 | 47.3 / 47.6 | 48.4 / 48.4 | 48.4 / 49.1 | 46.2 / 46.2 | 46.3 / 46.7 |
+| shunt-loop margin in the amplifier +2 / +4 (deg) | own, >= 45 | 47.3 / 47.6 | 48.5 / 48.5 | 48.5 / 49.2 | 46.2 / 46.2 | 46.4 / 46.8 |
 
 Over mismatch (the kit's mismatch models, fixed seeds; design review R18,
 R19, R27, R29; `signoff run signoff/texor.toml`, 2026-12-25), every sample
@@ -65,13 +67,13 @@ holds, and the power holds at its mean plus three sigma over 100 samples:
 
 | figure | corner | limit | range | sigma |
 |---|---|---|---|---|
-| wake-up, PD to VOUT within 4 mV, 30 samples (ns) | ss_3v0_m40 | <= 200 (target 120) | 58.5 to 75.1 | 3.61 |
-| wake-up, VINP at VREF - 0.1 V, 30 samples (ns) | ss_3v0_m40 | own, <= 200 | 69.4 to 92.4 | 4.87 |
-| wake-up, slowest node row: Z held at VDD, 30 samples (ns) | ss_3v0_m40 | own, <= 200 | 74.9 to 105.6 | 6.60 |
-| last bias line within 1 %, 30 samples (ns) | ss_3v0_m40 | own, <= 60 | 46.6 to 51.7 | 1.24 |
-| power enabled, 30 samples (mW) | tt_3v3_27 | <= 4 | 2.92 to 3.73 | 0.196 |
-| power enabled, 100 samples (mW) | tt_3v3_27 | own, mean + 3 sigma <= 4 | 2.87 to 3.73, mean + 3 sigma 3.91 | 0.184 |
-| READY margin after the longest wake-up, 30 samples (ns) | ss_3v0_m40 | >= 0 | 52.8 to 75.9 | 4.90 |
+| wake-up, PD to VOUT within 4 mV, 30 samples (ns) | ss_3v0_m40 | <= 200 (target 120) | 59.8 to 73.1 | 3.30 |
+| wake-up, VINP at VREF - 0.1 V, 30 samples (ns) | ss_3v0_m40 | own, <= 200 | 69.4 to 90.4 | 4.66 |
+| wake-up, slowest node row: Z held at VDD, 30 samples (ns) | ss_3v0_m40 | own, <= 200 | 63.7 to 85.1 | 5.13 |
+| last bias line within 1 %, 30 samples (ns) | ss_3v0_m40 | own, <= 60 | 46.8 to 51.6 | 1.21 |
+| power enabled, 30 samples (mW) | tt_3v3_27 | <= 4 | 2.94 to 3.72 | 0.187 |
+| power enabled, 100 samples (mW) | tt_3v3_27 | own, mean + 3 sigma <= 4 | 2.87 to 3.79, mean + 3 sigma 3.90 | 0.185 |
+| READY margin after the longest wake-up, 30 samples (ns) | ss_3v0_m40 | >= 0 | 55.3 to 75.0 | 4.67 |
 | READY after PD falls, latest, 30 samples (ns) | ss_3v0_m40 | <= 300 | 160.45 at every sample | 0 |
 
 The nominal power was cut from 3.55 to 3.34 mW in ccii_yx's level shifters,
@@ -90,10 +92,11 @@ tt_3v3_27 for a mean burst of 9.04 us, 0.46 nJ of it in the wake-up.
 The drawn cells (`make core`, signoff/core.toml, SIGNOFF PASS on
 2026-12-25): zero DRC errors (KLayout and Magic), LVS match, C extraction
 and one row on each block alone; ccii_yx 50.4 x 127.3 um, ccii_z 40.3 x
-88.2 um, outbuf 61.2 x 105.9 um, fbnet 283.6 x 56.0 um. Five planted faults
+88.2 um, outbuf 66.5 x 106.6 um, fbnet 283.6 x 56.0 um. Six planted faults
 (doc/faults.md), each caught: the start-up injector removed (the wake row's
 alive guard), fbnet's Rg2 one unit too long in schematic and layout
-(bw_ratio), the like pair's drains crossed in the layout (LVS of ccii_yx), a
+(bw_ratio), outbuf's park switches n-channel alone in netlist and layout (the
+powered-down row after a burst that clipped high), the like pair's drains crossed in the layout (LVS of ccii_yx), a
 unit resistor of Rg2 left out of fbnet's drawn row (LVS of fbnet), the
 sequencer's count one short (its bench).
 
@@ -168,18 +171,18 @@ everything that fails is on signoff/pending with its figure and reason.
   `flow` bench; flow/README.md).
 - `signoff/texor.toml` cells (ccii_yx, ccii_z, outbuf and fbnet with their
   layouts), benches, the project's own rows (among them the rows over 30
-  mismatch samples) and three planted faults; `signoff/core.toml` the drawn
+  mismatch samples) and four planted faults; `signoff/core.toml` the drawn
   cells alone, a row on each and the two layout faults; `signoff/*.limits.toml` the locked rows
   (copies, never edited); `signoff/crossings.toml` the crossing corners
   (outside CI); `signoff/plots.toml` the datasheet's curves; `signoff/pending`
   what is not met.
 - `tests/faults/` planted bugs applied by signoff to a copy (`no_injector`,
-  `rg2_long`, `core_pair_drains_crossed`, `fbnet_unit_missing`,
-  `seq_count_short`);
+  `rg2_long`, `outbuf_park_n_only`, `core_pair_drains_crossed`,
+  `fbnet_unit_missing`, `seq_count_short`);
   `tests/cases/seq_model.params` the model's parameters at ss_3v0_m40 for the
   sequencer's bench (generated by `make seq-params`).
 - `doc/` `datasheet.md`; `design_review.rst` the review table (R1 to R20,
-  second review case 1); `design-notes.md` each design failure met, with cause
+  R27 to R30, second review case 1); `design-notes.md` each design failure met, with cause
   and fix; `estimates.md` the wire-load and well-junction rule;
   `crossings.md` the crossing runs; `burst.md` the energy per burst;
   `faults.md` the planted faults; `plots/` the curves and their decks and

@@ -23,22 +23,23 @@ rises, the burst and its 60 to 80 ns lead) and powered down (the gap).
 
 Runs: `make burst CORNER=C MODEL_OUT=build/burst/model_C` for the three
 corners below, 2026-12-25, on the present design (ccii_yx cut for power at
-three sigma, ccii_z's offset trim; model step 0.02 ns; 5.5 minutes a corner,
+three sigma, ccii_z's offset trim, outbuf's n and p park switches; model step 0.02 ns; 5.5 minutes a corner,
 most of it Icarus). The model's parameters are this corner's; the supply current
 includes the load's share of the output current while the sine plays.
 
 | figure | tt_3v3_27 | ss_3v0_m40 | ff_3v6_85 |
 |---|---|---|---|
-| energy per burst, mean (nJ) | 32.03 | 15.34 | 61.26 |
-| of it, wake-up (nJ) | 0.457 | 0.205 | 0.895 |
+| energy per burst, mean (nJ) | 32.02 | 15.33 | 61.26 |
+| of it, wake-up (nJ) | 0.457 | 0.205 | 0.894 |
 | of it, enabled (nJ) | 31.57 | 15.13 | 60.37 |
-| powered down, per gap (pJ) | 0.081 | 0.041 | 0.889 |
+| powered down, per gap (pJ) | 0.082 | 0.042 | 0.889 |
 | power while enabled (mW) | 3.44 | 1.65 | 6.57 |
 | average power over the train, PD low 28.3 % (uW) | 970 | 464 | 1855 |
 
 Energy per burst is set by the burst's length: 3.44 mW x 9.04 us at tt. The
 wake-up costs about as much as 0.13 us of enabled time; powered down, the gaps
-cost nothing that matters (a few nA). An earlier design (before the bias and
+cost nothing that matters (the model holds the leakage, a few nA; the
+transistors read under 0.1 uA 1.5 us into a gap, model/README.md). An earlier design (before the bias and
 power work, the sequencer counting N = 10, READY 220 to 240 ns after PD)
 gave 36.57 nJ per burst at tt, 0.761 nJ of it in the wake-up.
 

@@ -39,6 +39,8 @@ extracted, the others schematics); the table below is
 | bias lines NB / NC settled, ns (bias) | | 66 / 103 | 78 / 104 | 62 / 90 | 90 / 127 |
 | enabled supply, mA (power) | | 0.687 | 1.866 | 1.027 | 1.213 |
 | powered down, uA (pdown) | <= 2 | 0.0005 | 0.0062 | 0.0004 | 0.0072 |
+| powered down, uA (pdown), present design: worst run, 1.5 to 2 us after PD rises | <= 2 | 0.055 | 0.087 | 0.050 | 0.095 |
+| of it, after a burst that clipped the output high, +2 / +4, uA (pdown), present design | <= 2 | 0.033 / 0.038 | 0.079 / 0.084 | 0.038 / 0.048 | 0.076 / 0.089 |
 
 What the crossings showed:
 
@@ -64,8 +66,12 @@ What the crossings showed:
   offset trim in ccii_z (design notes 41 and 42; the same command,
   2026-12-25) it is met at ff_3v0_85 (52.4 mV) and misses at
   ss_3v0_m40_rclow only, 23.0 mV, in outbuf's sink at VOUT = VREF - 0.25 V.
-  The crossings are outside CI and carry no swing row; the other rows of
-  this table were not run again.
+  The crossings are outside CI and carry no swing row.
+- A burst that ends with the output clipped high left outbuf's output device
+  on after PD rose (design note 45). After the mend in outbuf's park
+  switches, the pdown bench (`signoff sim signoff/crossings.toml pdown` at
+  the four crossings, 2026-12-25) reads the two rows marked present design
+  above. The other rows of this table were not run again.
 
 The start-up, offset and READY benches were run at the four crossings once
 their alive guard took its design current from the same run (design note 38;

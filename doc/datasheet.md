@@ -13,8 +13,9 @@ Limits are the Texor specification's, section 3.
 
 Texor buffers the signal-strength and monitor path of a burst-mode PON
 receiver into a sampling ADC. It is powered only around each burst: PD = 1
-turns every stage off (a few nA), and PD = 0 wakes it within 65 ns at the
-slowest corner with the input at mid-rail (76 ns with it 0.1 V below, 92 ns
+turns every stage off (under 0.1 uA 1.5 us after PD rises, after a burst that
+clipped the output high as well), and PD = 0 wakes it within 65 ns at the
+slowest corner with the input at mid-rail (76 ns with it 0.1 V below, 90 ns
 at the slowest of 30 mismatch samples). The input conveyor's X-terminal
 resistance is lowered by shunt feedback around a translinear class-AB
 Y-to-X follower (1 to 2 ohm at low frequency), so the bandwidth at gain +4
@@ -24,14 +25,15 @@ raises READY once the output has settled.
 
 Main figures over the five corners (section 4):
 
-- -3 dB bandwidth at gain +2: 87 to 184 MHz (at least 60 MHz);
+- -3 dB bandwidth at gain +2: 87 to 183 MHz (at least 60 MHz);
 - bandwidth at +4 over bandwidth at +2: 0.99 to 1.09 (at least 0.7);
 - THD at 10 MHz, 0.4 Vpp out: -49.5 dBc or better (at most -40 dBc);
 - power enabled: 3.34 mW at tt_3v3_27; over 100 mismatch samples 2.87 to
-  3.73 mW, mean + 3 sigma 3.91 mW (at most 4 mW);
+  3.79 mW, mean + 3 sigma 3.90 mW (at most 4 mW);
 - input offset, nominal: within 0.62 mV at every corner; 5.9 mV rms or less
   over 30 mismatch samples (at most 8 mV);
-- powered down: 12 nA or less (at most 2 uA);
+- powered down: 91 nA or less 1.5 to 2 us after PD rises, 87 nA or less
+  after a burst that clipped the output high (at most 2 uA);
 - wake-up to 4 mV: 29 to 65 ns with the input at mid-rail, 30 to 76 ns with
   it 0.1 V off (at most 200 ns); READY 140 to 160 ns after PD falls.
 
@@ -110,22 +112,22 @@ brackets.
 |---|---|---|---|---|---|---|
 | gain at 100 kHz, GAIN4 = 0 | | 1.993 | 1.995 | 1.992 | 1.994 | 1.990 |
 | gain at 100 kHz, GAIN4 = 1 | | 4.009 | 4.010 | 3.979 | 4.034 | 3.998 |
-| -3 dB bandwidth, gain +2 (MHz) | >= 60 | 125.2 | 100.8 | 87.2 | 184.4 | 166.5 |
-| -3 dB bandwidth, gain +4 (MHz) | | 130.2 | 101.4 | 95.2 | 181.6 | 168.7 |
-| bandwidth ratio +4/+2 | >= 0.7 (0.85) | 1.040 | 1.006 | 1.091 | 0.985 | 1.013 |
-| step overshoot, 100 mV in, gain +2 (%) | < 10 | 0.14 | 0.80 | 0.01 | 0.37 | 0.12 |
-| step overshoot, gain +4 (%) | own, < 10 | 4.02 | 5.45 | 2.63 | 4.21 | 6.27 |
-| THD, 10 MHz, 0.4 Vpp out, gain +2 (dBc) | <= -40 (-46) | -63.0 | -49.5 | -59.2 | -66.4 | -70.1 |
+| -3 dB bandwidth, gain +2 (MHz) | >= 60 | 124.2 | 100.2 | 86.6 | 182.8 | 164.9 |
+| -3 dB bandwidth, gain +4 (MHz) | | 129.6 | 101.0 | 94.8 | 180.8 | 167.8 |
+| bandwidth ratio +4/+2 | >= 0.7 (0.85) | 1.044 | 1.009 | 1.094 | 0.989 | 1.017 |
+| step overshoot, 100 mV in, gain +2 (%) | < 10 | 0.14 | 0.79 | 0.01 | 0.36 | 0.11 |
+| step overshoot, gain +4 (%) | own, < 10 | 3.92 | 5.40 | 2.57 | 4.09 | 6.13 |
+| THD, 10 MHz, 0.4 Vpp out, gain +2 (dBc) | <= -40 (-46) | -63.0 | -49.5 | -59.1 | -66.4 | -70.0 |
 | input offset, nominal, (VOUT - VREF)/gain (mV) | own, +-1.5 | 0.04 | -0.44 | -0.57 | 0.51 | 0.62 |
-| input offset rms, 30 mismatch samples, systematic included (mV) | <= 8 | 5.40 | 4.80 | 5.37 | 5.50 | 5.91 |
+| input offset rms, 30 mismatch samples, systematic included (mV) | <= 8 | 5.41 | 4.82 | 5.38 | 5.51 | 5.93 |
 | supply current enabled, VINP at VREF (mA) | | 1.013 | 0.522 | 0.962 | 1.034 | 1.795 |
 | power enabled (mW) | <= 4 at tt | 3.34 | 1.57 | 2.89 | 3.72 | 6.46 |
-| GAIN4 edge while enabled: settling to 4 mV (ns) | own, <= 100 | 9.2 | 11.4 | 11.8 | 23.3 | 25.6 |
+| GAIN4 edge while enabled: settling to 4 mV (ns) | own, <= 100 | 9.2 | 11.4 | 11.9 | 23.3 | 25.6 |
 | swing headroom, least Vds - Vdsat, VOUT at VREF +- 0.25 V (mV) | own, >= 50 | 201.9 | 51.5 | 113.3 | 169.7 | 117.4 |
 | output noise, 100 kHz to 100 MHz, gain +2 (uV rms) | | 318 | 273 | 348 | 274 | 355 |
 | output noise density at 1 MHz / 10 MHz (nV/sqrt(Hz)) | | 61 / 36 | 48 / 31 | 65 / 41 | 57 / 31 | 73 / 40 |
-| overdrive recovery at gain +4, output clipped high (ns) | | 53.7 | 96.8 | 61.7 | 44.2 | 30.7 |
-| overdrive recovery at gain +4, output clipped low (ns) | | 17.1 | 36.1 | 20.1 | 16.8 | 10.7 |
+| overdrive recovery at gain +4, output clipped high (ns) | | 53.9 | 97.2 | 61.9 | 44.4 | 30.9 |
+| overdrive recovery at gain +4, output clipped low (ns) | | 17.1 | 36.1 | 20.2 | 16.9 | 10.7 |
 
 The power row is judged at tt_3v3_27 only; the other corners' power is given
 for the chip's budget (ff_3v6_85 draws 1.8 times the typical current: the
@@ -147,17 +149,23 @@ output device, follows Z to the rail and comes back on the sink current alone
 ## 5. Power-down and wake-up
 
 PD = 1 turns every current source off and parks the class-AB gates at their
-own sources. The table gives the powered-down current and the wake-up and
-start-up times at every corner, from the same runs as section 4.
+own sources, through an n and a p switch each, so that this holds wherever
+the output was left. The table gives the powered-down current and the
+wake-up and start-up times at every corner, from the same runs as section 4.
+The powered-down current is the mean over 1.5 to 2 us after PD rises, inside
+the shortest gap between bursts (2 us), while it is still falling; the row's
+figure is the worst of the pdown bench's runs.
 
 | figure | limit | tt_3v3_27 | ss_3v0_m40 | ss_3v0_85 | ff_3v6_m40 | ff_3v6_85 |
 |---|---|---|---|---|---|---|
-| supply current, PD = 1 (nA) | <= 2000 | 2.8 | 2.1 | 5.0 | 2.2 | 11.9 |
-| wake-up: PD falls to VOUT within 4 mV (ns) | <= 200 | 38.7 | 65.0 | 51.8 | 29.0 | 29.4 |
-| wake-up with VINP at VREF + 0.1 V (ns) | own, <= 200 | 37.1 | 63.6 | 49.7 | 27.1 | 28.4 |
-| wake-up with VINP at VREF - 0.1 V (ns) | own, <= 200 | 40.4 | 75.9 | 53.5 | 30.6 | 30.0 |
-| wake-up with Z held at VDD in power-down (ns) | own, <= 200 | 38.8 | 89.3 | 58.6 | 29.0 | 29.4 |
-| of it, the last bias line within 1 % (ns) | own, 60 | 45.9 | 48.6 | 56.0 | 35.2 | 42.0 |
+| supply current, PD = 1, worst run (nA) | <= 2000 | 68.6 | 53.1 | 84.6 | 52.4 | 90.7 |
+| of it, after a burst that clipped the output high, gain +2 (nA) | own, <= 2000 | 54.9 | 35.1 | 67.5 | 35.0 | 76.3 |
+| of it, after a burst that clipped the output high, gain +4 (nA) | own, <= 2000 | 62.5 | 47.7 | 80.7 | 43.6 | 87.0 |
+| wake-up: PD falls to VOUT within 4 mV (ns) | <= 200 | 38.9 | 65.4 | 52.0 | 29.2 | 29.5 |
+| wake-up with VINP at VREF + 0.1 V (ns) | own, <= 200 | 37.1 | 64.4 | 49.9 | 27.3 | 28.5 |
+| wake-up with VINP at VREF - 0.1 V (ns) | own, <= 200 | 40.6 | 76.2 | 53.7 | 30.7 | 30.1 |
+| wake-up with Z held at VDD in power-down (ns) | own, <= 200 | 38.9 | 74.3 | 53.9 | 29.2 | 29.5 |
+| of it, the last bias line within 1 % (ns) | own, 60 | 45.9 | 48.7 | 56.1 | 35.2 | 42.0 |
 | supply-ramp start-up, PD = 0, 10 us ramp (ns after its end) | <= 200 | 0 | 0 | 0 | 0 | 0 |
 
 The supply-ramp figure is 0 because the amplifier is already settled when the
@@ -176,12 +184,13 @@ The ready bench (section 6) measures the wake-up, the later of VOUT within
 
 | wake-up after (ns) | tt_3v3_27 | ss_3v0_m40 | ss_3v0_85 | ff_3v6_m40 | ff_3v6_85 |
 |---|---|---|---|---|---|
-| a full power-down (1 us) | 42.6 | 61.0 | 52.7 | 32.7 | 37.1 |
-| a full power-down, VINP at VREF + 0.1 V | 42.2 | 61.1 | 52.2 | 32.6 | 37.1 |
-| a full power-down, VINP at VREF - 0.1 V | 42.5 | 72.2 | 53.5 | 32.2 | 37.4 |
+| a full power-down (1 us) | 42.7 | 61.5 | 52.8 | 32.8 | 37.1 |
+| a full power-down, VINP at VREF + 0.1 V | 42.3 | 61.5 | 52.3 | 32.6 | 37.2 |
+| a full power-down, VINP at VREF - 0.1 V | 42.6 | 72.6 | 53.7 | 32.3 | 37.5 |
+| a burst end that clipped the output high (VINP at VREF + 0.5 V), then 2 us powered down | 42.7 | 61.5 | 52.9 | 32.8 | 37.2 |
 | a 5 ns PD pulse | 56.2 | 62.9 | 76.5 | 38.7 | 49.5 |
-| a 15 ns PD pulse | 46.0 | 52.9 | 66.5 | 31.4 | 39.4 |
-| a 25 ns PD pulse | 40.7 | 46.9 | 56.8 | 31.7 | 35.3 |
+| a 15 ns PD pulse | 46.0 | 55.9 | 66.6 | 31.1 | 39.4 |
+| a 25 ns PD pulse | 40.7 | 54.3 | 57.1 | 31.4 | 35.3 |
 
 ### Over mismatch
 
@@ -192,22 +201,22 @@ R18, R19, R29); power holds at its mean plus three sigma over 100 samples
 
 | figure | corner | limit | range | sigma |
 |---|---|---|---|---|
-| wake-up, PD to VOUT within 4 mV, 30 samples (ns) | ss_3v0_m40 | <= 200 (target 120) | 58.5 to 75.1 | 3.61 |
-| wake-up, VINP at VREF + 0.1 V, 30 samples (ns) | ss_3v0_m40 | own, <= 200 | 55.3 to 75.1 | 4.35 |
-| wake-up, VINP at VREF - 0.1 V, 30 samples (ns) | ss_3v0_m40 | own, <= 200 | 69.4 to 92.4 | 4.87 |
-| wake-up, Z held at VDD in power-down, 30 samples (ns) | ss_3v0_m40 | own, <= 200 | 74.9 to 105.6 | 6.60 |
-| the last bias line within 1 %, 30 samples (ns) | ss_3v0_m40 | own, <= 60 | 46.6 to 51.7 | 1.24 |
-| power enabled, 30 samples (mW) | tt_3v3_27 | <= 4 | 2.92 to 3.73 | 0.196 |
-| power enabled, 100 samples (mW) | tt_3v3_27 | mean + 3 sigma <= 4 | 2.87 to 3.73, mean 3.358, mean + 3 sigma 3.909 | 0.184 |
-| READY margin after the longest wake-up, 30 samples (ns) | ss_3v0_m40 | >= 0 | 52.8 to 75.9 | 4.90 |
+| wake-up, PD to VOUT within 4 mV, 30 samples (ns) | ss_3v0_m40 | <= 200 (target 120) | 59.8 to 73.1 | 3.30 |
+| wake-up, VINP at VREF + 0.1 V, 30 samples (ns) | ss_3v0_m40 | own, <= 200 | 57.1 to 72.7 | 3.96 |
+| wake-up, VINP at VREF - 0.1 V, 30 samples (ns) | ss_3v0_m40 | own, <= 200 | 69.4 to 90.4 | 4.66 |
+| wake-up, Z held at VDD in power-down, 30 samples (ns) | ss_3v0_m40 | own, <= 200 | 63.7 to 85.1 | 5.13 |
+| the last bias line within 1 %, 30 samples (ns) | ss_3v0_m40 | own, <= 60 | 46.8 to 51.6 | 1.21 |
+| power enabled, 30 samples (mW) | tt_3v3_27 | <= 4 | 2.94 to 3.72 | 0.187 |
+| power enabled, 100 samples (mW) | tt_3v3_27 | mean + 3 sigma <= 4 | 2.87 to 3.79, mean 3.348, mean + 3 sigma 3.902 | 0.185 |
+| READY margin after the longest wake-up, 30 samples (ns) | ss_3v0_m40 | >= 0 | 55.3 to 75.0 | 4.67 |
 | READY after PD falls, latest, 30 samples (ns) | ss_3v0_m40 | <= 300 | 160.45 at every sample | 0 |
 
 ## 6. READY timing
 
 The sequencer counts N = 6 clocks after a two-flop synchroniser (the
 slowest wake-up sample at ss_3v0_m40 plus one clock: 106.1 ns when N was
-chosen, 105.6 ns on the present design, and 92.4 ns with the input off
-mid-rail); pd or not
+chosen; on the present design the slowest sample wakes in 90.4 ns, with the
+input 0.1 V below mid-rail); pd or not
 rst_n presets the synchroniser and clears the count and READY at once, and
 release is synchronous (design review, R10). READY therefore rises N+1 to
 N+2 clocks after PD falls, 140 to 160 ns at 50 MHz, whatever the pulse. The
@@ -220,12 +229,14 @@ Icarus, in one transient per corner (run R1).
 | READY after PD falls, earliest (ns) | | 140.85 | 140.85 | 140.85 | 140.85 | 140.85 |
 | READY after PD falls, latest (ns) | <= 300 | 160.45 | 160.45 | 160.45 | 160.45 | 160.45 |
 | READY after rst_n's release, PD low (ns) | | 150.15 | 150.15 | 150.15 | 150.15 | 150.15 |
-| margin: earliest READY less the longest wake-up (ns) | >= 0 | 84.70 | 68.69 | 64.33 | 102.17 | 91.37 |
+| margin: earliest READY less the longest wake-up (ns) | >= 0 | 84.69 | 68.26 | 64.33 | 102.14 | 91.39 |
 
 The cases tried at each corner are PD falling 0.2 ns after and 0.2 ns before
 a rising clock edge from a full power-down, with VINP at VREF and at VREF +-
 0.1 V, PD pulses of 5, 15 and 25 ns from the enabled state falling at both
-phases, and a supply ramp with rst_n released at its end. The clock runs
+phases, a burst end that clipped the output high (VINP at VREF + 0.5 V for
+300 ns, back to VREF as PD rises) followed by 2 us powered down, and a supply
+ramp with rst_n released at its end. The clock runs
 from 100 ns before each release to 500 ns after it; outside those windows
 PD or rst_n holds the sequencer cleared, or READY is up and the count has
 stopped. READY is 0 while PD is high and after reset, never
@@ -271,10 +282,10 @@ run R1:
 
 | figure | limit | tt_3v3_27 | ss_3v0_m40 | ss_3v0_85 | ff_3v6_m40 | ff_3v6_85 |
 |---|---|---|---|---|---|---|
-| model bw, gain +2 (MHz) | | 120.7 | 91.7 | 77.9 | 177.6 | 162.1 |
-| transistors' bw, gain +2 (MHz) | | 125.2 | 100.8 | 87.2 | 184.4 | 166.5 |
-| difference (%) | <= 15 | 3.55 | 9.03 | 10.72 | 3.68 | 2.67 |
-| model bw, gain +4 (MHz) | | 129.1 | 93.8 | 88.8 | 186.0 | 175.3 |
+| model bw, gain +2 (MHz) | | 119.8 | 91.4 | 77.4 | 175.8 | 160.4 |
+| transistors' bw, gain +2 (MHz) | | 124.2 | 100.2 | 86.6 | 182.8 | 164.9 |
+| difference (%) | <= 15 | 3.56 | 8.74 | 10.63 | 3.82 | 2.75 |
+| model bw, gain +4 (MHz) | | 128.4 | 93.6 | 88.4 | 184.8 | 174.1 |
 
 ## 9. Typical curves
 
@@ -302,7 +313,7 @@ Harmonics at VOUT, 10 MHz, 0.4 Vpp, gain +2:
 
 Four cells are drawn, one Magic Tcl script a cell sharing layout/lib.tcl:
 ccii_yx 50.4 x 127.3 um and ccii_z 40.3 x 88.2 um (layout/core.tcl), outbuf
-61.2 x 105.9 um (layout/outbuf.tcl), fbnet 283.6 x 56.0 um (layout/fbnet.tcl:
+66.5 x 106.6 um (layout/outbuf.tcl), fbnet 283.6 x 56.0 um (layout/fbnet.tcl:
 Rf, Rg1 and Rg2 from one res_high_po unit, interdigitated with dummies). Each
 has zero DRC errors in KLayout and Magic and an LVS match (`signoff run
 signoff/core.toml`, SIGNOFF PASS, run R2). The bias cell and the macro's top
@@ -317,7 +328,7 @@ Limitations, each an open row of signoff/pending with its figure:
   is 99 to 295 ohm and its inductance 143 to 403 nH, against the
   architecture's 120 ohm and 150 nH budgets; the shunt loop's margin measured
   with ideal drains is 49.8 deg against 60. The loop's margin in the whole
-  amplifier (46.2 to 48.4 deg at +2) and the bandwidth ratio (0.99 to 1.09)
+  amplifier (46.2 to 48.5 deg at +2) and the bandwidth ratio (0.99 to 1.09)
   are met; the architecture lets stability win over the |Zx| budget.
 - The n-side Z mirror's current gain spreads with sigma 0.0265 over 30
   mismatch samples at ss_3v0_m40, against the 0.02 budget of design review

@@ -614,3 +614,44 @@ design/texor.spice; "extracted" means ccii_yx and ccii_z from layout/core.tcl.
     goes the same way (90.4 ns at ss_3v0_m40). Fix: none, since the figure is
     reported and gates nothing. A clamp that keeps Z or B off the rail
     would shorten it; none was tried.
+
+## Power-down after a clipped burst (design review R30)
+
+45. **Powered down after a burst whose output clipped high, Texor drew 0.2 to
+    0.6 mA for tens of us** (pdown bench, runs clip2 and clip4: VINP at
+    VREF + 0.5 V for 300 ns, returning to VREF as PD rises, supply current
+    1.5 to 2 us after PD rises; `signoff sim signoff/texor.toml pdown`, five
+    corners, drawn cells, 2026-12-25): 334 / 434 uA at tt_3v3_27 (gain +2 /
+    +4), 205 / 254 at ss_3v0_m40, 267 / 343 at ss_3v0_85, 418 / 530 at
+    ff_3v6_m40 and 0.07 / 589 at ff_3v6_85. The ready bench's case m (the
+    same burst end, 2 us powered down, then PD falls) woke in 107.5 ns at
+    ss_3v0_m40, against 61.0 ns after a clean power-down. Cause: outbuf
+    parked A (XMON's gate) and Z at OUT through n switches alone, body at
+    VSS. With OUT at 2.0 to 2.6 V when PD rose, their gate drive of about 1 V
+    was below a threshold raised by the source-body bias, so A stayed up, XMON
+    stayed on and held VOUT above VREF into the load, and only leakage ended
+    it. The benches had begun every power-down with OUT at VREF, where the n
+    switches conduct. Fix: a p switch beside each of A's and Z's (gate PDB,
+    body VDD) and an n switch beside B's p switch (gate PD, body VSS), so
+    that each park conducts at any level of OUT. At L = 0.5 um the added
+    halves cleared the clipped case (0.03 to 0.08 uA), but at mid-rail A and
+    B sit a Vgs from OUT, so the new halves see about 2.5 V of drive, and a
+    15 to 25 ns PD pulse emptied A and B: the ready bench's pulse wake-ups at
+    ss_3v0_m40 rose from 46.9 to 52.9 ns to 72.7 to 77.4 ns. At L = 2 um they
+    read 60.5 to 61.4 ns, at L = 4 um 54.3 to 55.9 ns, with the clipped
+    currents unchanged (`signoff sim`, ss_3v0_m40 and tt_3v3_27); L = 4 um is
+    drawn. After the fix (`signoff run signoff/texor.toml`, 2026-12-25): the
+    clipped burst ends read 0.035 to 0.076 uA at +2 and 0.044 to 0.087 uA at
+    +4 over the five corners, and 0.033 to 0.089 uA at the four crossings of
+    signoff/crossings.toml and at tt 3.0 V -40 C, tt 3.6 V 85 C and ss 3.6 V
+    85 C (`signoff sim`, pdown bench). A development sweep of the clip level
+    from VREF + 0.1 to VREF + 0.7 V at both gains reads 0.033 to 0.090 uA
+    (tt_3v3_27, ss_3v0_m40, ff_3v6_85). Case m now wakes as after a full
+    power-down (61.5 ns at ss_3v0_m40). Read 1.5 to 2 us after PD rises, the
+    main run is now the worst of the pdown bench's runs, 0.052 to 0.091 uA,
+    its current still falling. Cost: outbuf is 66.5 x 106.6 um (was 61.2 x
+    105.9), and bw2 fell by up to 1 % (182.8 against 184.4 MHz at
+    ff_3v6_m40). The sample rows moved besides: ngspice draws each device's
+    mismatch in netlist order (note 40), so the three new devices shift the
+    draws of the devices after them. Power over 30 samples reads 2.94 to 3.72
+    mW against 2.92 to 3.73 before, with the nominal unchanged (3.343 mW).

@@ -9,6 +9,7 @@ deliberate test bug. None is a switch in the product.
 |---|---|---|---|---|
 | `no_injector` | bias (circuit) | the start-up injector's two devices left out | row wakeup: the wake bench's alive guard withholds wake_ns (the amplifier stays dead, VOUT held at VREF by the load) | R7 |
 | `rg2_long` | fbnet (circuit) | Rg2 given 9 unit resistors for 8, in the schematic, its netlist and the drawn row of layout/fbnet.tcl alike (LVS matches) | row bw_ratio: gain +4 falls to about 3.8 (gain4/gain2 about 1.90), outside 2 +- 2 %, and the ac bench withholds bw_ratio | R6 |
+| `outbuf_park_n_only` | outbuf (circuit) | the p halves of A's and Z's park switches and the n half of B's left out, in the netlist and the drawn cell of layout/outbuf.tcl alike (LVS matches) | row pdown_clipped_high4: with OUT clipped high at PD's rise, A and Z are not parked, XMON holds VOUT up and the supply current 1.5 to 2 us into the gap is hundreds of uA | R30 |
 | `core_pair_drains_crossed` | ccii_yx (layout) | the like pair's drains crossed in layout/core.tcl | LVS of signoff/core.toml | R1, core |
 | `fbnet_unit_missing` | fbnet (layout) | one unit resistor of Rg2 left out of the drawn row in layout/fbnet.tcl (7 units in series against the schematic's 8) | LVS of fbnet in signoff/core.toml | R6, fbnet drawn |
 | `seq_count_short` | rtl/seq.sv (logic) | the count compared one short (N - 2 for N - 1): READY a clock early | row seq_bench: the bench times every READY rise against N+1 to N+2 clocks (31 of its checks fail) | R10 |

@@ -109,7 +109,8 @@ tr_bw2_mhz, tr_bw4_mhz.
   decomposition, the rest the fits (an offline check on the decks' data files
   in the run folders, not part of the bench).
 - The offset is one input-referred voltage, computed at gain +2; it matches the
-  transistors' nominal offset at every corner (-0.03 to 1.17 mV).
+  transistors' nominal offset at every corner within 2 uV (-0.57 to 0.62 mV;
+  `signoff run signoff/texor.toml`, 2026-12-25).
 - The gain switch acts at once (its 10 to 20 ns gate RC is left out).
 - Wake-up is a replay of m_wake's figures, not a prediction: VOUT carries the
   largest start-up excursion until the bias is within 1 %, then settles to
@@ -118,8 +119,11 @@ tr_bw2_mhz, tr_bw4_mhz.
   current rises first order without the transistors' start-up peak (1.96 mA at
   tt on the present design), so energy per burst from the model misses that charge.
 - Powered-down current is the leakage at the powered-down operating point
-  (0.0002 to 0.006 uA); the pdown bench's figure, 45 us after PD rises, is of
-  the same order.
+  (Idd_pd, 0.0002 to 0.009 uA, from m_wake), held from PD's rise on. The
+  transistors' current is still falling 1.5 to 2 us after PD rises: the
+  pdown bench's worst run reads 0.05 to 0.09 uA there, after a burst that
+  clipped the output high as well (`signoff run signoff/texor.toml`,
+  2026-12-25). Under 0.1 % of the energy per burst either way.
 
 ## Files
 
