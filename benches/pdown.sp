@@ -1,5 +1,5 @@
 Texor: supply current powered down (Texor specification, section 3, row idd_pd)
-* Seven transient runs, VINP at VREF as PD rises (no .op figure):
+* Seven transient runs (no .op figure), VINP at VREF whenever PD is high:
 *  main   gain +2, enabled at the operating point; PD rises at 0.5 us (1 ns
 *         edge). idd_main_ua: the larger of the mean VDD supply current over
 *         2.0 to 2.5 us (1.5 to 2.0 us after the edge, inside the shortest gap
@@ -11,8 +11,8 @@ Texor: supply current powered down (Texor specification, section 3, row idd_pd)
 *  clip4  the same at gain +4: idd_clip4_ua.
 *  z_hi   gain +2, powered down at the operating point with Z held at VDD,
 *         released at 2 ns (second design review, case 1: Z must not float to a
-*         rail and turn the output buffer on). idd_z_hi_ua: mean over 45 to 50
-*         us; z_hi_v: Z at 50 us, and z_hi_peak_ua: the largest supply current.
+*         rail and turn the output buffer on). idd_z_hi_ua: mean over 45.5 to 50.5
+*         us; z_hi_v: Z at 50.5 us, and z_hi_peak_ua: the largest supply current.
 *  z_lo   the same with Z held at VSS: idd_z_lo_ua, z_lo_v, z_lo_peak_ua.
 *  n_hi   powered down at the operating point with DRP, DRN, D1 (ccii_yx's mirror
 *         gate), T (the like pair's sources and well) and PD1 (ccii_z's n-sensor
@@ -21,7 +21,7 @@ Texor: supply current powered down (Texor specification, section 3, row idd_pd)
 *  n_lo   the same with those five nodes held at VSS: idd_n_lo_ua, n_lo_peak_ua.
 * idd_ua (row idd_pd): the largest of the seven runs' figures; none if a run
 * has none. The z and n runs last 50.5 us, many times every power-down time
-* constant (Z parks in tens of ns); the printed Z at 50 us shows where Z went.
+* constant (Z parks in tens of ns); the printed Z at 50.5 us shows where Z went.
 * The clip runs end at 2.5 us. A mean current into VDD beyond 10 nA withholds
 * the run's figure (a path from VREF, VINP or VOUT to VDD); smaller ones are
 * solver noise on sub-nA leakage and are printed as they are.
@@ -68,7 +68,7 @@ foreach run 1 2 3 4 5 6 7
   if $run gt 1
     alterparam pdlev=$s_vdd
   end
-  * end of the run and its window (us): the z and n runs after the longest gap
+  * end of the run and start of its window (s): the z and n runs after the longest gap
   let tend = 50.5e-6
   let wa = 45.5e-6
   if $run = 1

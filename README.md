@@ -111,7 +111,7 @@ macro's top layout and LEF, the standby mode and gain +8.
 ## Use
 
     make typ        # every bench at tt_3v3_27, one table (94 s on 8 cores)
-    make test       # both sign-off runs (core.toml, texor.toml), the model parameters' check, the pending list (13 min)
+    make test       # both sign-off runs (core.toml, texor.toml), the model parameters' check, the pending list (19 min)
     make core       # draw the four cells and sign them off alone (22 s)
 
 Also `make corners` (all five corners, or `CORNER=name`, plus the 30-sample
@@ -125,13 +125,16 @@ schematics), `make layout-png` (the layout picture) and `make crossings` (the
 crossing corners, run once outside CI).
 
 CI runs `bash .ci/run`, which checks the tools and runs `make test`. The last
-two runs on a clean clone (an empty HOME, 8 cores, 2026-12-25) took 13.0
-minutes at commit a74ecc6 and 13.2 minutes at commit 7071983, with the same
-figures: 12.7 of them the sign-off of the whole amplifier (11.3
-for its rows, among them the sequencer's flow, and 1.4 for its three planted
-faults), where the ready and wake benches over their 30 mismatch samples and
-the offset bench's 150 runs take most of the simulation time, and under a
-minute drawing the cells and signing them off alone.
+run on a clean clone (an empty HOME, 8 cores, 2026-12-25, commit 3f6d0bc)
+took 19.3 minutes: 17.0 of them the rows of the whole amplifier, among them
+the sequencer's flow, 1.9 its four planted faults, and under a minute
+drawing the cells and signing them off alone. The ready bench's 35 runs (five
+corners and 30 mismatch samples, about 107 s each with eight at once) and the
+wake bench's 35 take most of the simulation time, then the power bench's 100
+samples and the offset bench's 150 runs. Two runs on the design before
+outbuf's park switches took 13.0 and 13.2 minutes on the same kind of
+machine; one ready run at ss_3v0_m40 takes 82 s on either design, alone on
+the machine (`signoff sim`, 2026-12-25).
 
 Tools this project needs, all on the machine: `signoff` (the project's sign-off
 command), ngspice 45, Magic (the layout), Netgen and KLayout (through signoff),
