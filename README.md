@@ -111,7 +111,7 @@ macro's top layout and LEF, the standby mode and gain +8.
 ## Use
 
     make typ        # every bench at tt_3v3_27, one table (94 s on 8 cores)
-    make test       # both sign-off runs (core.toml, texor.toml), the model parameters' check, the pending list (19 min)
+    make test       # both sign-off runs (core.toml, texor.toml), the model parameters' check, the pending list (17 to 19 min)
     make core       # draw the four cells and sign them off alone (22 s)
 
 Also `make corners` (all five corners, or `CORNER=name`, plus the 30-sample
@@ -125,8 +125,9 @@ schematics), `make layout-png` (the layout picture) and `make crossings` (the
 crossing corners, run once outside CI).
 
 CI runs `bash .ci/run`, which checks the tools and runs `make test`. The last
-run on a clean clone (an empty HOME, 8 cores, 2026-12-25, commit 3f6d0bc)
-took 19.3 minutes: 17.0 of them the rows of the whole amplifier, among them
+two runs on a clean clone (an empty HOME, 8 cores, 2026-12-25) took 19.3
+minutes at commit 3f6d0bc and 17.5 minutes at commit 4f9b7c2, with the same
+figures: 17.0 and 15.2 of them the rows of the whole amplifier, among them
 the sequencer's flow, 1.9 its four planted faults, and under a minute
 drawing the cells and signing them off alone. The ready bench's 35 runs (five
 corners and 30 mismatch samples, about 107 s each with eight at once) and the
