@@ -206,5 +206,6 @@ body VSS). Beside SA, SZ and SB. L = 4: with OUT near VREF,
 SAP and SBN see a Vgs of 2.5 V or so (A and B sit a Vgs from
 OUT), and at L = 0.5 a 15 to 25 ns PD pulse emptied A and B:
 wake-up after it 73 to 77 ns at ss_3v0_m40 against 54 to 56
-at L = 4 (ready bench). Clipped high, L = 4 still turns MON
-off well inside the 2 us gap (pdown bench, runs clip2/clip4).} 1130 320 0 0 0.2 0.2 {}
+at L = 4 (ready bench). Clipped high, L = 4 still leaves 0.035
+to 0.087 uA 1.5 to 2 us after PD rises at the five corners
+(pdown bench, runs clip2/clip4; design note 45).} 1130 320 0 0 0.2 0.2 {}
